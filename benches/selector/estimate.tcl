@@ -1,0 +1,69 @@
+# Selector estimate against extraction
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root lib spice.tcl]
+source [file join $root layout primitives resarray.tcl]
+source [file join $root benches selector measure.tcl]
+
+# corner and files from signoff, or from the command line
+proc setting {name {default ""}} {
+    global env
+    if {[info exists env($name)] && $env($name) ne ""} {
+        return $env($name)
+    }
+    if {$default ne ""} {
+        return $default
+    }
+    error "estimate: $name is not set"
+}
+set corner [setting SIGNOFF_CORNER]
+set vdd [setting SIGNOFF_VDD]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set work [setting SIGNOFF_DIR [file join $root build estimate $corner]]
+
+# generator view of the selector's array
+set params [selector::parameters $root]
+set g [assora::resarray::geometry [dict get $params legs] [dict get $params fingers] [dict get $params side]]
+
+# extracted figures
+puts "estimate: simulating the extracted selector at $corner"
+flush stdout
+set channel 1.45
+set measured [selector::measure $work $header $netlist $vdd $channel [llength [dict get $params legs]] [dict get $params side]]
+
+# compare leg by leg
+set rows {}
+set cap_errors {}
+set ron_errors {}
+for {set code 0} {$code < [llength [dict get $params legs]]} {incr code} {
+    set row [lindex [dict get $g rows] $code]
+    set width [expr {[dict get $row fingers] * [dict get $row w] / 1000.0}]
+    set ron [assora::resarray::ron $corner $width 0 $channel $vdd]
+    set caps [assora::resarray::node_caps $g $corner $code $channel $vdd]
+    set entry [dict create code $code ron_est $ron ron_ext [dict get $measured ron$code]]
+    lappend ron_errors [selector::error_pct $ron [dict get $measured ron$code]]
+    foreach node {B C} {
+        set est [dict get $caps $node]
+        set ext [dict get $measured c[string tolower $node]$code]
+        dict set entry c${node}_est $est
+        dict set entry c${node}_ext $ext
+        lappend cap_errors [selector::error_pct $est $ext]
+    }
+    lappend rows $entry
+}
+
+# report
+set report [selector::table $rows]
+puts $report
+set out [open [file join $work estimate.md] w]
+puts $out $report
+close $out
+for {set code 0} {$code < [llength $rows]} {incr code} {
+    set entry [lindex $rows $code]
+    set name [format %02b $code]
+    puts [format "ron_%s = %.1f" $name [dict get $entry ron_ext]]
+    puts [format "cb_%s = %.3f" $name [dict get $entry cB_ext]]
+    puts [format "cc_%s = %.3f" $name [dict get $entry cC_ext]]
+}
+puts [format "worst_pct = %.2f" [selector::worst $cap_errors]]
+puts [format "ron_worst_pct = %.2f" [selector::worst $ron_errors]]

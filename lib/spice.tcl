@@ -1,0 +1,118 @@
+# ngspice runner
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Lines that void a run. A recovered operating point prints "gmin stepping
+    # failed" before it converges, so a bare "failed" is not among them.
+    variable failures {
+        {^\s*(error|fatal)\M}
+        {\maborted\M}
+        {interrupted due to error}
+        {\mis not positive\M}
+        {could not find a valid modelname}
+        {is not available or has zero length}
+        {no such vector}
+        {unknown (subckt|model)}
+        {unable to find definition of model}
+        {can't find model}
+        {singular matrix}
+        {timestep too small}
+        {=\s*failed\M}
+    }
+}
+
+# kit library and init
+proc spice::kit_library {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "spice: PDK_ROOT is not set"
+    }
+    set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $lib]} {
+        error "spice: kit library $lib not found"
+    }
+    return $lib
+}
+proc spice::kit_init {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "spice: PDK_ROOT is not set"
+    }
+    set init [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
+    if {![file exists $init]} {
+        error "spice: kit init $init not found"
+    }
+    return $init
+}
+
+# run one deck in its own folder
+proc spice::run {folder name deck} {
+    file mkdir $folder
+    file copy -force [kit_init] [file join $folder .spiceinit]
+    set path [file join $folder $name.sp]
+    set out [open $path w]
+    puts $out $deck
+    close $out
+
+    # simulate
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    set log [open [file join $folder $name.log] w]
+    puts $log $output
+    close $log
+
+    # judge the output
+    if {$failed} {
+        if {[catch {check $output $name} message]} {
+            error "spice: ngspice failed on $path: $message"
+        }
+        set lines [lsearch -all -inline -not -regexp [split $output \n] {^\s*$}]
+        error "spice: ngspice failed on $path: [lindex $lines end]"
+    }
+    check $output $name
+    return $output
+}
+
+# raise on lines that void a run
+proc spice::check {output name} {
+    variable failures
+    set found {}
+    foreach line [split $output \n] {
+        foreach pattern $failures {
+            if {[regexp -nocase -- $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    if {[llength $found] > 0} {
+        error "spice: $name: [join [lrange $found 0 2] {; }]"
+    }
+    return $output
+}
+
+# parse "name = number" lines
+proc spice::figures {output} {
+    set figures [dict create]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![regexp $number $value] || [catch {expr {abs(double($value)) < 1e300}} finite] || !$finite} {
+                error "spice: figure $name is not a number: '$value'"
+            }
+            dict set figures [string tolower $name] $value
+        }
+    }
+    return $figures
+}
+
+# fetch a required figure
+proc spice::figure {figures name} {
+    set key [string tolower $name]
+    if {![dict exists $figures $key]} {
+        error "spice: figure $name missing from the output"
+    }
+    return [dict get $figures $key]
+}

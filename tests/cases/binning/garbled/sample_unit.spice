@@ -1,0 +1,4 @@
+* sample_unit
+.subckt sample_unit D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=0.42u L=0.15 nf=1
+.ends

@@ -1,0 +1,1 @@
+* Empty header for the measurement test

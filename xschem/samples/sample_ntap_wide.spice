@@ -1,0 +1,4 @@
+* sample_ntap_wide
+.subckt sample_ntap_wide D G S B
+XM1 D G S B sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+.ends
