@@ -6,10 +6,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem --rcfile xschem/xschemrc -q -x -n -s --tcl 'set top_is_subckt 1; set lvs_netlist 1'
 
 CELLS := $(basename $(notdir $(wildcard layout/cells/*.tcl)))
+SAMPLES := $(basename $(notdir $(wildcard layout/cells/sample_*.tcl)))
 SCHEMATICS := $(basename $(notdir $(wildcard xschem/*.sch)))
 PRIMITIVES := $(wildcard layout/primitives/*.tcl) layout/build.tcl
 
-.PHONY: all mag gds spice test own-tests signoff clean
+.PHONY: all mag gds spice extracted test own-tests signoff speed clean
 all: mag gds spice
 
 mag: $(CELLS:%=build/mag/%.mag)
@@ -32,7 +33,13 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	$(XSCHEM) -o build/spice $<
 	@grep -q '^\.subckt $*' $@ || (echo "$@ has no .subckt $*"; exit 1)
 
+# extracted sample netlists that the estimate bench compares with
+extracted: mag spice
+	@mkdir -p build/log
+	signoff extract signoff/bandamp.toml $(SAMPLES) > build/log/extracted.log 2>&1 || (tail -20 build/log/extracted.log; exit 1)
+
 test: all
+	$(MAKE) extracted
 	$(MAKE) -k own-tests signoff
 
 own-tests:
@@ -41,6 +48,10 @@ own-tests:
 signoff:
 	@mkdir -p build/test
 	signoff run signoff/bandamp.toml 2>&1 | tee build/test/signoff.txt; exit $${PIPESTATUS[0]}
+
+# pair generator against the kit's device generator, timed in one Magic run
+speed:
+	$(MAGIC) benches/speed.tcl 2>&1 | grep '^speed:'
 
 clean:
 	rm -rf build

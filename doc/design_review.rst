@@ -34,12 +34,12 @@ Findings of the plan review
      - critical
      - The stack VGS4 + VGS3 + VSD(I1) put node B 66 to 245 mV above VDD at ss_hot with 4 µm lvt devices. With 20 µm devices it left 91 to 152 mV at ss_cold, where I1 needs more than 80 mV at -40 °C.
      - M3 is placed in an isolated p-well with its body on its source, M3 and M4 are wide lvt devices in moderate inversion, and I1 is fixed. A VDS - VDSAT table at codes 0 and 15 gates the amplifier design. A cap_mim_m3_1 level shift in the gyrator loop is the next candidate and would get its own review.
-     - Not built yet. headroom_mv comes from the bias bench, pending row ``unbuilt:bench:amplifier_bias``. The sizing run at ss_cold and ff_cold is held under ``unbuilt:schematic:amplifier`` and ``unbuilt:study:crossings``.
+     - The isolated p-well row that M3 needs is drawn by mosrow's iso option, with sample cells sample_iso_lvt_min and sample_iso_lvt_8f signed off in drc, lvs and pex (Primitive library, Sample cells). The rest is not built yet. headroom_mv comes from the bias bench, pending row ``unbuilt:bench:amplifier_bias``. The sizing run at ss_cold and ff_cold is held under ``unbuilt:schematic:amplifier`` and ``unbuilt:study:crossings``.
    * - R5
      - major
      - Equation (13) has no node B term, yet C_B set fc. At Rf = 20 kΩ the peak moved from 4.22 GHz with 1 fF at node B to 1.21 GHz with 0.2 pF, 1.5 to 4.8 times away from the equation over the probes. The off legs at node B change with the code, and 10 fF at node C cost 2.6 to 3.9 dB of S21.
      - C_B is a drawn cap_mim_m3_1 capacitor large against the off legs and switches. Node C has a capacitance budget in fF, and the switch side is chosen from the estimate of each option's capacitance on node C. The analysis adds a three-node model (C_A, C_B, Cgs3) beside equations (8) to (13), and the legs are sized from .ac with the drawn C_B.
-     - For the switch side and node C, the selector characterisation bench (benches/selector) measures switch on-resistance and off-leg capacitance on nodes B and C of the extracted selector at tt, ss_hot and ff_cold against the generator's estimate, and chooses the switch side from the node C capacitance. The analysis part is not built yet. The three-node model and its comparison with .ac Zin at three Rf values and two C_B values, including the case without C_B that must fail, are pending row ``unbuilt:study:hand_analysis``.
+     - For the switch side and node C, the estimate bench (benches/selector/estimate.tcl, bench estimate in signoff/bandamp.toml) compares the generator's switch on-resistance and node B and node C capacitance with the extracted selector at tt, ss_hot and ff_cold. The switches face node B, chosen from the generator's estimate, and the extracted node C is 39.4 fF to 40.6 fF at tt over codes 00 to 10, against 46.3 fF to 51.1 fF with the switches at C (Band selector, Switch side). Node C has no budget in fF yet. The analysis part is not built yet. The three-node model and its comparison with .ac Zin at three Rf values and two C_B values, including the case without C_B that must fail, are pending row ``unbuilt:study:hand_analysis``.
    * - R6
      - major
      - With a large C_B the peak \|Z_A\| reached 48 kΩ and Re(Y_A) fell to -0.48 mS at 0.40 GHz. With 50 fF at node B, S11 reached +2.3 dB. The input resistance can turn negative and the block can oscillate.
@@ -64,7 +64,7 @@ Findings of the plan review
      - major
      - Without the kit's ngspice init, multi-finger devices bin by total width (nfet_01v8 6/0.15 with nf=2 gave 11.4 µA against 107 µA for two separate fingers), and some sizes abort at ff. The first probe figures shifted by up to 3 dB.
      - Every ngspice run uses the kit's init (set ngbehavior=hsa, set ng_nomodcheck). The probes were rerun with it.
-     - signoff/bandamp.toml sets both lines in its [spice] init for signoff's runs, and the project's own runs copy the kit's init into the run folder as .spiceinit. benches/binning.tcl compares the nf form with separate fingers at tt, ss, ff, sf and fs for every sample device size and prints binning.worst_pct. A size that differs by more than 2% is a listed miss in tests/misses.
+     - signoff/bandamp.toml sets both lines in its [spice] init for signoff's runs, and the project's own runs copy the kit's init into the run folder as .spiceinit (lib/spice.tcl). benches/binning.tcl compares the nf form with separate fingers at tt, ss, ff, sf and fs for every sample device size and prints binning.worst_pct. Under signoff it also runs the extracted sample_nfet_16f, whose fingers draw the same current as the bench's own separate fingers. With the init in place the two forms agree at tt, but they part at the other sections by up to 29.6% (16-finger nfet_01v8 at fs, VGS = VDS = 0.9 V, in ``signoff sim signoff/bandamp.toml binning --corner tt``), so five sample sizes are listed misses in tests/misses. Magic extracts separate fingers, so the sign-off simulates the separate form.
 
 Second review
 -------------

@@ -144,6 +144,134 @@ test binning_report {
     set lines
 } {{nfet_01v8_4_0.15_4 sky130_fd_pr__nfet_01v8 4 0.15 4 2.5000 ff lin} {pfet_01v8_3_0.15_3 sky130_fd_pr__pfet_01v8 3 0.15 3 1.0000 sf mid}}
 
+# extracted cells
+set cells $cases/cell
+set extracted $cases/extracted
+test binning_extracted_nfet {
+    set cell [binning::extracted_cell $extracted/nfet_4f.spice $cells]
+    list [dict get $cell name] [dict get $cell ports] [lmap finger [dict get $cell fingers] {dict get $finger name}] \
+        [lmap dummy [dict get $cell dummies] {dict get $dummy name}] [dict get $cell width] [dict get $cell size]
+} {sample_nfet_4f {D G S B} {X0 X1 X3 X4} {X2 X5} 4.0 {sky130_fd_pr__nfet_01v8 4.0 0.15 4}}
+test binning_extracted_pfet_drain_dummy {
+    set cell [binning::extracted_cell $extracted/pfet_3f.spice $cells]
+    list [lmap finger [dict get $cell fingers] {dict get $finger name}] \
+        [lmap dummy [dict get $cell dummies] {dict get $dummy name}] [format %g [dict get $cell width]]
+} {{X0 X2 X3} {X1 X4} 1.26}
+test_error binning_extracted_missing {
+    binning::extracted_cell $extracted/absent.spice $cells
+} {*netlist*absent.spice not found*}
+test_error binning_extracted_garbled {
+    binning::extracted_cell $extracted/garbled.spice $cells
+} {*garbled MOS line*X4 S G D sky130*}
+test_error binning_extracted_no_subckt {
+    binning::extracted_cell $extracted/no_subckt.spice $cells
+} {*no .subckt*}
+test_error binning_extracted_unterminated {
+    binning::extracted_cell $extracted/unterminated.spice $cells
+} {*sample_nfet_4f*has no .ends*}
+test_error binning_extracted_two_tops {
+    binning::extracted_cell $extracted/two_tops.spice $cells
+} {*2 top cells*}
+test_error binning_extracted_hierarchy {
+    binning::extracted_cell $extracted/hierarchy.spice $cells
+} {*instantiates mosrow_4f*flat*}
+test_error binning_extracted_ports {
+    binning::extracted_cell $extracted/ports.spice $cells
+} {*ports 'D G S', expected D G S B*}
+test_error binning_extracted_no_schematic {
+    binning::extracted_cell $extracted/unknown.spice $cells
+} {*schematic*sample_nfet_9f.spice*not found*}
+test_error binning_extracted_two_schematic_devices {
+    binning::extracted_cell $extracted/two_devices.spice $cells
+} {*holds 2 MOS devices*}
+test_error binning_extracted_width_low {
+    binning::extracted_cell $extracted/width_low.spice $cells
+} {*total W=3.99, schematic W=4}
+test_error binning_extracted_width_just_over {
+    binning::extracted_cell $extracted/width_high.spice $cells
+} {*total W=4.00001, schematic W=4}
+test_error binning_extracted_length {
+    binning::extracted_cell $extracted/length.spice $cells
+} {*finger X1*L=0.18, schematic L=0.15}
+test_error binning_extracted_model {
+    binning::extracted_cell $extracted/model.spice $cells
+} {*finger X0*nfet_01v8_lvt*}
+
+# extracted cell in the deck
+test binning_deck_extracted_include {
+    set cell [binning::extracted_cell $extracted/nfet_4f.spice $cells]
+    regexp -line "^\\.include \"[file normalize $extracted/nfet_4f.spice]\"\$" [binning::deck tt [list $nfet] $cell]
+}
+test binning_deck_extracted_ports {
+    set cell [binning::extracted_cell $extracted/pfet_3f.spice $cells]
+    set deck [binning::deck sf {} $cell]
+    list [regexp -all -inline -line {^xe_\w+ .*$} $deck] [regexp -all -inline -line {^xn_c_lin .*$} $deck] \
+        [regexp -line {^ve_c_lin e_c_lin 0 -0.1$} $deck]
+} {{{xe_c_sat g_c_sat e_c_sat 0 0 sample_pfet_3f} {xe_c_lin g_c_lin e_c_lin 0 0 sample_pfet_3f} {xe_c_mid g_c_mid e_c_mid 0 0 sample_pfet_3f}} {{xn_c_lin n_c_lin g_c_lin 0 0 sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=3}} 1}
+test binning_deck_without_cell {
+    regexp {xe_|\.include} [binning::deck tt [list $nfet]]
+} 0
+
+# extracted cell rows
+set cell_nfet [binning::extracted_cell $extracted/nfet_4f.spice $cells]
+test binning_cell_rows {
+    lmap row [binning::cell_rows [read_case run_cell.out] fs $cell_nfet] {
+        format "%s %s %.4f" [lindex $row 1] [lindex $row 2] [lindex $row end]
+    }
+} {{fs sat 3.4298} {fs lin 1.5117} {fs mid 29.6180}}
+test_error binning_cell_rows_missing_figure {
+    binning::cell_rows [read_case run_cell_missing.out] fs $cell_nfet
+} {*i_ext_mid missing*}
+test_error binning_cell_rows_garbled_figure {
+    binning::cell_rows [read_case run_cell_garbled.out] fs $cell_nfet
+} {*i_ext_lin is not a number*}
+
+# worst of sizes and extracted cell
+test binning_overall_extracted_larger {
+    binning::overall [list [row 1.5]] [list [list $nfet fs mid 1.0 1.0 -2.5]] sample_nfet_4f
+} {{extracted sample_nfet_4f} fs mid -2.5}
+test binning_overall_sizes_larger {
+    binning::overall [list [row -2.5]] [list [list $nfet fs mid 1.0 1.0 1.5]] sample_nfet_4f
+} {nfet_01v8_4_0.15_4 ss sat -2.5}
+test binning_overall_no_cell {
+    binning::overall [list [row 1.5]] {} ""
+} {nfet_01v8_4_0.15_4 ss sat 1.5}
+test_error binning_overall_no_sizes {
+    binning::overall {} [list [row 1.5]] sample_nfet_4f
+} {*no result*}
+
+# bench under signoff with a bad netlist
+proc bench_signoff {name netlist} {
+    set folder [file normalize build/test/$name]
+    set code [catch {
+        exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=$netlist tclsh benches/binning.tcl 2>@1
+    } message]
+    list $code $message
+}
+test binning_bench_missing_netlist {
+    lassign [bench_signoff binning_missing [file normalize $extracted/absent.spice]] code message
+    list $code [string match {*binning: FAILED: *absent.spice not found*} $message]
+} {1 1}
+test binning_bench_empty_netlist {
+    lassign [bench_signoff binning_empty ""] code message
+    list $code [string match {*binning: FAILED: *empty*} $message]
+} {1 1}
+test binning_bench_no_schematic {
+    lassign [bench_signoff binning_no_schematic [file normalize $extracted/nfet_4f.spice]] code message
+    list $code [string match {*binning: FAILED: *sample_nfet_4f.spice of extracted cell*not found*} $message]
+} {1 1}
+
+# one corner of the extracted pfet
+test binning_run_extracted_pfet {
+    set cell [binning::extracted_cell $extracted/pfet_3f.spice $cells]
+    puts "simulating the extracted sample_pfet_3f at tt"
+    flush stdout
+    lassign [binning::measure build/test/binning_cell tt {} $cell] rows cell_rows
+    list [llength $rows] [lmap row $cell_rows {
+        expr {[lindex $row 4] < 0 && [binning::within [lindex $row end]]}
+    }]
+} {0 {1 1 1}}
+
 # bench without a kit
 test binning_bench_no_kit {
     set folder [file normalize build/test/binning_no_kit]

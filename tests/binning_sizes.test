@@ -13,7 +13,7 @@ proc size_within {worst corner bias} {
 
 # run the bench standalone
 file delete -force $report
-unset -nocomplain env(SIGNOFF_DIR)
+unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_NETLIST)
 puts "running benches/binning.tcl standalone"
 flush stdout
 set code [catch {exec tclsh benches/binning.tcl 2>@1} output]

@@ -80,3 +80,39 @@ test selector_off_leg_body {
     set on_only [assora::resarray::node_caps [assora::resarray::geometry {9060} {4} c] tt 0]
     expr {[dict get $longer B] - [dict get $on_only B] > $off}
 }
+
+# bus wiring estimate from the drawn shapes
+test selector_estimate_nets { dict keys [assora::resarray::estimate_for {2160} {1} c] } {C B}
+test selector_estimate_shape_nets {
+    set g [assora::resarray::geometry {2160} {1} c]
+    lsort -unique [lmap shape [assora::resarray::shapes $g] {lindex $shape 5}]
+} {B C DUMMY0 DUMMY2 G0 L0 R0 R1 R2 VDD}
+test selector_estimate_ties_reach_ring {
+    set g [assora::resarray::geometry {2160} {1} c]
+    set ring [assora::guardring::geometry ptap {*}[dict get $g bbox]]
+    lassign [dict get $ring outer] rx1 ry1 rx2 ry2
+    lassign [assora::resarray::tie_shapes $g $ring VSS] low high
+    list [expr {[lindex $low 2] - $ry1}] [expr {$ry2 - [lindex $high 4]}]
+} {60 60}
+test selector_estimate_shortest_leg {
+    expr {[dict get [assora::resarray::estimate_for {660} {1} c] B] > 0}
+}
+test_error selector_estimate_leg_past_limit {
+    assora::resarray::estimate_for {655} {1} c
+} "*below 660 nm*"
+test selector_estimate_ring_closest {
+    expr {[dict get [assora::resarray::estimate_in_ring {2160} {1} c 300] C] > 0}
+}
+test_error selector_estimate_ring_past_limit {
+    assora::resarray::estimate_in_ring {2160} {1} c 299
+} "*below 300 nm*"
+test_error selector_estimate_ring_kind {
+    set g [assora::resarray::geometry {2160} {1} c]
+    assora::resarray::estimate $g [assora::guardring::geometry ntap {*}[dict get $g bbox]]
+} "*ptap ring, got 'ntap'*"
+test_error selector_estimate_leg_garbled {
+    assora::resarray::estimate_for {2160 5x00} {1 1} c
+} "*whole nm*"
+test_error selector_estimate_fingers_missing {
+    assora::resarray::estimate_in_ring {2160 5000} {1} c
+} "*2 legs but 1*"

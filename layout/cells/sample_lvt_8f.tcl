@@ -1,7 +1,17 @@
 # Eight-finger lvt nfet row sample
+set row_args {nfet_01v8_lvt 5000 150 8 1}
+set ring_args {ptap 500 410}
+set estimate [list assora::mosrow::estimate_in_ring {*}$row_args {*}$ring_args]
+
+# Stop here when a bench sources this file for the parameters alone.
+if {[info commands box] eq ""} {
+    return
+}
+
 load sample_lvt_8f -silent
-set row [assora::mosrow::draw nfet_01v8_lvt 5000 150 8 1]
-set ring [assora::guardring::draw ptap {*}[dict get $row bbox]]
+set row [assora::mosrow::draw {*}$row_args]
+lassign $ring_args kind clearance width
+set ring [assora::guardring::draw $kind {*}[dict get $row bbox] $clearance $width]
 
 # ports on the row's bars and the ring's left side
 lassign [dict get $row source_bar] sy1 sy2

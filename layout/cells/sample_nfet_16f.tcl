@@ -1,7 +1,17 @@
 # Sixteen-finger nfet row sample
+set row_args {nfet_01v8 1000 150 16 2}
+set ring_args {ptap 500 410}
+set estimate [list assora::mosrow::estimate_in_ring {*}$row_args {*}$ring_args]
+
+# Stop here when a bench sources this file for the parameters alone.
+if {[info commands box] eq ""} {
+    return
+}
+
 load sample_nfet_16f -silent
-set row [assora::mosrow::draw nfet_01v8 1000 150 16 2]
-set ring [assora::guardring::draw ptap {*}[dict get $row bbox]]
+set row [assora::mosrow::draw {*}$row_args]
+lassign $ring_args kind clearance width
+set ring [assora::guardring::draw $kind {*}[dict get $row bbox] $clearance $width]
 
 # ports on the row's bars and the ring's left side
 lassign [dict get $row source_bar] sy1 sy2

@@ -1,7 +1,17 @@
 # Wide p-tap ring sample
+set row_args {nfet_01v8 420 150 1 0}
+set ring_args {ptap 1000 1000}
+set estimate [list assora::mosrow::estimate_in_ring {*}$row_args {*}$ring_args]
+
+# Stop here when a bench sources this file for the parameters alone.
+if {[info commands box] eq ""} {
+    return
+}
+
 load sample_ptap_wide -silent
-set row [assora::mosrow::draw nfet_01v8 420 150 1 0]
-set ring [assora::guardring::draw ptap {*}[dict get $row bbox] 1000 1000]
+set row [assora::mosrow::draw {*}$row_args]
+lassign $ring_args kind clearance width
+set ring [assora::guardring::draw $kind {*}[dict get $row bbox] $clearance $width]
 
 # ports on the device's bars and the ring's left side
 lassign [dict get $row source_bar] sy1 sy2

@@ -1,5 +1,7 @@
 # MOS row generator
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] wiring.tcl]
+source [file join [file dirname [info script]] guardring.tcl]
 
 namespace eval assora::mosrow {
     # layer set per device: gate, diffusion, diffusion contact, needs n-well
@@ -8,11 +10,17 @@ namespace eval assora::mosrow {
         nfet_01v8_lvt {nfetlvt ndiff ndc 0}
         pfet_01v8     {pfet    pdiff pdc 1}
     }
+
+    # clearance of the body ring and of the deep n-well ring of an isolated row, nm
+    variable body_clearance 500
+    variable isolation_clearance 970
 }
 
 # geometry of a row in nm; no drawing, so tests and estimates can use it
-proc assora::mosrow::geometry {device w l fingers dummies} {
+proc assora::mosrow::geometry {device w l fingers dummies {isolation ""}} {
     variable layers
+    variable body_clearance
+    variable isolation_clearance
     if {![dict exists $layers $device]} {
         error "mosrow: unknown device '$device'"
     }
@@ -21,12 +29,19 @@ proc assora::mosrow::geometry {device w l fingers dummies} {
             error "mosrow: $name must be a whole number, got '$value'"
         }
     }
+    if {$isolation ni {"" iso}} {
+        error "mosrow: isolation must be iso or left out, got '$isolation'"
+    }
     set minw [expr {$device eq "nfet_01v8_lvt" ? 420 : 420}]
     if {$w < $minw} { error "mosrow: finger width $w nm is below $minw nm" }
     set minl [expr {$device eq "nfet_01v8_lvt" ? 150 : 150}]
     if {$l < $minl} { error "mosrow: length $l nm is below $minl nm" }
     if {$fingers < 1} { error "mosrow: at least one finger" }
     if {$w % 10 || $l % 10} { error "mosrow: width and length must be multiples of 10 nm" }
+    lassign [dict get $layers $device] gate diff contact well
+    if {$isolation eq "iso" && $well} {
+        error "mosrow: only an nfet row can sit in an isolated p-well, not $device"
+    }
 
     set pitch [expr {$l + 280}]
     set gates [expr {$fingers + 2 * $dummies}]
@@ -41,7 +56,6 @@ proc assora::mosrow::geometry {device w l fingers dummies} {
     dict set g gates $gates
     dict set g columns $columns
     dict set g diff [list 0 0 $diffx2 $w]
-    lassign [dict get $layers $device] gate diff contact well
 
     # shift poly contacts away from the diffusion of a pfet row
     # They must keep 235 nm from p-diffusion (licon.9 with psdm.5a) against 190 nm from n-diffusion.
@@ -57,6 +71,16 @@ proc assora::mosrow::geometry {device w l fingers dummies} {
     dict set g well $well
     set margin [expr {$well ? 180 : 0}]
     dict set g bbox [list [expr {-$margin}] -650 [expr {$diffx2 + $margin}] [expr {$w + 1000}]]
+
+    # isolated p-well: body ring, then the deep n-well ring around it
+    dict set g isolation $isolation
+    if {$isolation eq "iso"} {
+        set body [assora::guardring::geometry ptap {*}[dict get $g bbox] $body_clearance]
+        set ring [assora::guardring::geometry iso {*}[dict get $body outer] $isolation_clearance]
+        dict set g body $body
+        dict set g ring $ring
+        dict set g bbox [dict get $ring bbox]
+    }
     return [extents $g]
 }
 
@@ -107,37 +131,62 @@ proc assora::mosrow::column_role {g k} {
     return [expr {($k - $dummies) % 2 ? "drain" : "source"}]
 }
 
-# draw the row into the current cell at the origin, return its geometry
-proc assora::mosrow::draw {device w l fingers dummies} {
+# net of column k, and of gate k: a dummy takes the net of the column it is tied to
+proc assora::mosrow::column_net {g k} {
+    return [expr {[column_role $g $k] in {source tie_source} ? "S" : "D"}]
+}
+proc assora::mosrow::gate_net {g k} {
+    set first [dict get $g dummies]
+    set last [expr {$first + [dict get $g fingers] - 1}]
+    if {$k < $first} {
+        return [column_net $g $k]
+    }
+    if {$k > $last} {
+        return [column_net $g [expr {$k + 1}]]
+    }
+    return G
+}
+
+# every drawn rectangle as {layer x1 y1 x2 y2 net}, in painting order
+# Nets are D, G, S, B for the body (the substrate of a plain nfet row) and NW for the deep n-well ring.
+proc assora::mosrow::shapes {g} {
     variable layers
-    set g [geometry $device $w $l $fingers $dummies]
-    lassign [dict get $layers $device] gatelayer difflayer contact well
-    set pitch [dict get $g pitch]
+    lassign [dict get $layers [dict get $g device]] gatelayer difflayer contact well
+    set w [dict get $g w]
+    set l [dict get $g l]
+    set fingers [dict get $g fingers]
+    set dummies [dict get $g dummies]
     set gates [dict get $g gates]
     lassign [dict get $g diff] dx1 dy1 dx2 dy2
     set lift [dict get $g lift]
     set drop [dict get $g drop]
     set tie [expr {-360 - $drop}]
+    set first $dummies
+    set last [expr {$first + $fingers - 1}]
+    set shapes {}
 
-    # diffusion and well
-    assora::rect $difflayer $dx1 $dy1 $dx2 $dy2
+    # diffusion, one piece per column, and well
+    for {set k 0} {$k <= $gates} {incr k} {
+        set x1 [expr {$k == 0 ? $dx1 : [gate_x $g [expr {$k - 1}]] + $l}]
+        set x2 [expr {$k == $gates ? $dx2 : [gate_x $g $k]}]
+        lappend shapes [list $difflayer $x1 $dy1 $x2 $dy2 [column_net $g $k]]
+    }
     if {$well} {
-        assora::rect nwell [expr {$dx1 - 180}] [expr {$dy1 - 180}] [expr {$dx2 + 180}] [expr {$dy2 + 180}]
+        lappend shapes [list nwell [expr {$dx1 - 180}] [expr {$dy1 - 180}] [expr {$dx2 + 180}] [expr {$dy2 + 180}] B]
     }
 
     # gates, with the active ones reaching up to the strap
-    set first [dict get $g dummies]
-    set last [expr {$first + $fingers - 1}]
     for {set k 0} {$k < $gates} {incr k} {
         set x [gate_x $g $k]
-        assora::rect poly $x -130 [expr {$x + $l}] 0
-        assora::rect $gatelayer $x 0 [expr {$x + $l}] $w
+        set net [gate_net $g $k]
+        lappend shapes [list poly $x -130 [expr {$x + $l}] 0 $net]
+        lappend shapes [list $gatelayer $x 0 [expr {$x + $l}] $w $net]
         if {$k >= $first && $k <= $last} {
-            assora::rect poly $x $w [expr {$x + $l}] [expr {$w + 140}]
+            lappend shapes [list poly $x $w [expr {$x + $l}] [expr {$w + 140}] $net]
         } else {
-            assora::rect poly $x $w [expr {$x + $l}] [expr {$w + 130}]
+            lappend shapes [list poly $x $w [expr {$x + $l}] [expr {$w + 130}] $net]
             set xc [expr {$x + $l / 2}]
-            assora::rect pc [expr {$xc - 85}] $tie [expr {$xc + 85}] [expr {-190 - $drop}]
+            lappend shapes [list pc [expr {$xc - 85}] $tie [expr {$xc + 85}] [expr {-190 - $drop}] $net]
         }
     }
 
@@ -148,7 +197,7 @@ proc assora::mosrow::draw {device w l fingers dummies} {
         if {$k2 < $k1} continue
         set px1 [expr {[gate_x $g $k1] + $l / 2 - $half}]
         set px2 [expr {[gate_x $g $k2] + $l / 2 + $half}]
-        assora::rect poly $px1 [expr {-440 - $drop}] $px2 -110
+        lappend shapes [list poly $px1 [expr {-440 - $drop}] $px2 -110 [gate_net $g $k1]]
     }
 
     # gate strap: poly bar, contact, li and metal1
@@ -156,67 +205,108 @@ proc assora::mosrow::draw {device w l fingers dummies} {
     set bx2 [expr {[gate_x $g $last] + $l + 60}]
     set cy1 [expr {$w + 220 + $lift}]
     set cy2 [expr {$w + 390 + $lift}]
-    assora::rect poly $bx1 [expr {$w + 140}] $bx2 [expr {$cy2 + 80}]
-    assora::rect pc [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2
-    assora::rect li [expr {$bx1 - 30}] $cy1 [expr {$bx2 + 30}] $cy2
-    assora::rect viali [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2
-    set extra [expr {max(10, (370 - ($bx2 - $bx1)) / 2)}]
-    set extra [assora::ongrid $extra]
-    set mx1 [expr {$bx1 - $extra}]
-    set mx2 [expr {$bx2 + $extra}]
-    assora::rect metal1 $mx1 [expr {$cy1 - 30}] $mx2 [expr {$cy2 + 30}]
-    dict set g gate_x [list $mx1 $mx2]
+    lassign [dict get $g gate_x] mx1 mx2
+    lappend shapes [list poly $bx1 [expr {$w + 140}] $bx2 [expr {$cy2 + 80}] G]
+    lappend shapes [list pc [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 G]
+    lappend shapes [list li [expr {$bx1 - 30}] $cy1 [expr {$bx2 + 30}] $cy2 G]
+    lappend shapes [list viali [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 G]
+    lappend shapes [list metal1 $mx1 [expr {$cy1 - 30}] $mx2 [expr {$cy2 + 30}] G]
 
     # source and drain columns
-    set sources {}
-    set drains {}
     for {set k 0} {$k <= $gates} {incr k} {
         set x [column_x $g $k]
         set role [column_role $g $k]
+        set net [column_net $g $k]
         set xc [expr {$x + 85}]
-        assora::rect $contact $x 60 [expr {$x + 170}] [expr {$w - 60}]
+        lappend shapes [list $contact $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
         if {[string match tie_* $role]} {
-            assora::rect li $x $tie [expr {$x + 170}] [expr {$w + 20}]
+            lappend shapes [list li $x $tie [expr {$x + 170}] [expr {$w + 20}] $net]
             continue
         }
         set bottom [expr {($k == $first || $k == $last + 1) && $dummies > 0 ? $tie : -20}]
-        assora::rect li $x $bottom [expr {$x + 170}] [expr {$w + 20}]
-        assora::rect viali $x 60 [expr {$x + 170}] [expr {$w - 60}]
+        lappend shapes [list li $x $bottom [expr {$x + 170}] [expr {$w + 20}] $net]
+        lappend shapes [list viali $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
         if {$role eq "source"} {
-            assora::rect metal1 [expr {$x - 30}] -650 [expr {$x + 200}] $w
-            lappend sources $xc
+            lappend shapes [list metal1 [expr {$x - 30}] -650 [expr {$x + 200}] $w S]
         } else {
-            assora::rect metal1 [expr {$xc - 130}] 0 [expr {$xc + 130}] $w
-            assora::rect via1 [expr {$xc - 130}] 30 [expr {$xc + 130}] [expr {$w - 30}]
-            assora::rect metal2 [expr {$xc - 130}] 0 [expr {$xc + 130}] [expr {$w + 1000}]
-            lappend drains $xc
+            lappend shapes [list metal1 [expr {$xc - 130}] 0 [expr {$xc + 130}] $w D]
+            lappend shapes [list via1 [expr {$xc - 130}] 30 [expr {$xc + 130}] [expr {$w - 30}] D]
+            lappend shapes [list metal2 [expr {$xc - 130}] 0 [expr {$xc + 130}] [expr {$w + 1000}] D]
         }
     }
 
     # dummy ties along the bottom in li
     if {$dummies > 0} {
         set top [expr {-190 - $drop}]
-        assora::rect li [column_x $g 0] $tie [expr {[column_x $g $first] + 170}] $top
-        assora::rect li [column_x $g [expr {$last + 1}]] $tie [expr {[column_x $g $gates] + 170}] $top
+        lappend shapes [list li [column_x $g 0] $tie [expr {[column_x $g $first] + 170}] $top [column_net $g 0]]
+        lappend shapes [list li [column_x $g [expr {$last + 1}]] $tie [expr {[column_x $g $gates] + 170}] $top \
+            [column_net $g $gates]]
     }
 
     # source bar in metal1, drain bar in metal2
-    set sx1 [expr {[lindex $sources 0] - 115}]
-    set sx2 [expr {[lindex $sources end] + 115}]
-    assora::rect metal1 $sx1 -650 $sx2 -250
-    dict set g source_x [list $sx1 $sx2]
-    if {[llength $drains]} {
-        set rx1 [expr {[lindex $drains 0] - 130}]
-        set rx2 [expr {[lindex $drains end] + 130}]
-        assora::rect metal2 $rx1 [expr {$w + 600}] $rx2 [expr {$w + 1000}]
-        dict set g drain_x [list $rx1 $rx2]
+    lassign [dict get $g source_x] sx1 sx2
+    lassign [dict get $g drain_x] rx1 rx2
+    lappend shapes [list metal1 $sx1 -650 $sx2 -250 S]
+    lappend shapes [list metal2 $rx1 [expr {$w + 600}] $rx2 [expr {$w + 1000}] D]
+
+    # isolated p-well up to the deep n-well ring, with both rings
+    # GDS has no p-well layer; the paint lets an extraction of the .mag itself find the body.
+    if {[dict get $g isolation] eq "iso"} {
+        lappend shapes {*}[assora::guardring::shapes [dict get $g body] B]
+        lappend shapes {*}[assora::guardring::shapes [dict get $g ring] NW]
+        lappend shapes [list pwell {*}[dict get $g ring well_inner] B]
+    }
+    return $shapes
+}
+
+# draw the row into the current cell at the origin, return its geometry
+proc assora::mosrow::draw {device w l fingers dummies {isolation ""}} {
+    set g [geometry $device $w $l $fingers $dummies $isolation]
+    foreach shape [shapes $g] {
+        assora::rect {*}[lrange $shape 0 4]
     }
     return $g
 }
 
 # draw a row as its own cell
-proc assora::mosrow::cell {name device w l fingers dummies} {
+proc assora::mosrow::cell {name device w l fingers dummies {isolation ""}} {
     load $name -silent
-    set g [draw $device $w $l $fingers $dummies]
+    set g [draw $device $w $l $fingers $dummies $isolation]
     return $g
+}
+
+# the row's substrate net: B for a plain nfet row, "" (untied) under a well
+proc assora::mosrow::substrate {g} {
+    return [expr {[dict get $g well] || [dict get $g isolation] eq "iso" ? "" : "B"}]
+}
+
+# wiring capacitance in fF between each pair of the row's nets, as Magic extracts it
+proc assora::mosrow::couplings {g} {
+    return [assora::wiring::couplings [shapes $g] [substrate $g]]
+}
+
+# wiring capacitance in fF of D, G, S and the body (and NW when isolated), as Magic extracts it
+proc assora::mosrow::estimate {g} {
+    set nets {D G S B}
+    if {[dict get $g isolation] eq "iso"} {
+        lappend nets NW
+    }
+    return [assora::wiring::totals [shapes $g] $nets [substrate $g]]
+}
+
+# estimate of a row from the draw arguments
+proc assora::mosrow::estimate_for {device w l fingers dummies {isolation ""}} {
+    return [estimate [geometry $device $w $l $fingers $dummies $isolation]]
+}
+
+# estimate of a row inside a p-tap or n-tap ring on net B, from the arguments of both draws
+proc assora::mosrow::estimate_in_ring {device w l fingers dummies kind {clearance ""} {width 410}} {
+    if {$kind ni {ptap ntap}} {
+        error "mosrow: a row sits in a ptap or ntap ring, got '$kind'; an isolated row brings its own rings"
+    }
+    set g [geometry $device $w $l $fingers $dummies]
+    set ring [assora::guardring::geometry $kind {*}[dict get $g bbox] $clearance $width]
+    set substrate [expr {$kind eq "ptap" ? "B" : ""}]
+    set shapes [concat [shapes $g] [assora::guardring::shapes $ring B]]
+    return [assora::wiring::totals $shapes {D G S B} $substrate]
 }

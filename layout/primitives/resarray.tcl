@@ -353,7 +353,8 @@ proc assora::resarray::row_caps {row corner on} {
     set w [expr {[dict get $row w] / 1000.0}]
     set fingers [dict get $row fingers]
     set gates [dict get $row gates]
-    set sides [dict create near {cap 0.0 area 0.0 perimeter 0.0 dummies 0} leg {cap 0.0 area 0.0 perimeter 0.0 dummies 0}]
+    set sides [dict create near {cap 0.0 wiring 0.0 area 0.0 perimeter 0.0 dummies 0} \
+        leg {cap 0.0 wiring 0.0 area 0.0 perimeter 0.0 dummies 0}]
 
     # junctions of every diffusion region, dummy columns with the column they are tied to
     for {set k 0} {$k <= $gates} {incr k} {
@@ -391,19 +392,14 @@ proc assora::resarray::row_caps {row corner on} {
         + $m1a * ($sx2 - $sx1) / 1000.0 * 0.4 + $m1p * 2 * (($sx2 - $sx1) / 1000.0 + 0.4)) / 1000.0}]
     set leg_wire [expr {($drains * ($m2a * 0.26 * ($w + 1.0) + $m2p * 2 * (0.26 + $w + 1.0)) \
         + $m2a * ($dx2 - $dx1) / 1000.0 * 0.4 + $m2p * 2 * (($dx2 - $dx1) / 1000.0 + 0.4)) / 1000.0}]
-    # a dummy's gate sits on the column it is tied to
-    dict with sides near {
-        set near_wire [expr {$near_wire + $dummies * $w * [dict get $m dummy]}]
-    }
-    dict with sides leg {
-        set leg_wire [expr {$leg_wire + $dummies * $w * [dict get $m dummy]}]
-    }
+    # wiring, then the devices: a dummy's gate sits on the column it is tied to
     set near_wire [expr {$near_wire + $across + $fingers * $near_gate * $w}]
     set leg_wire [expr {$leg_wire + $across + $fingers * $leg_gate * $w}]
     foreach {side wire} [list near $near_wire leg $leg_wire] {
         dict with sides $side {
-            set cap [expr {$terminal + $wire + [dict get $m junction_area] * $area \
-                + [dict get $m junction_perimeter] * $perimeter}]
+            set wiring $wire
+            set cap [expr {$wire + $terminal + $dummies * $w * [dict get $m dummy] \
+                + [dict get $m junction_area] * $area + [dict get $m junction_perimeter] * $perimeter}]
         }
     }
     dict set sides w $w
@@ -529,4 +525,117 @@ proc assora::resarray::tie_dummies {g ring} {
     set high [lindex $bands end]
     assora::rect metal1 $x [expr {$ry1 + $m1}] [expr {$x + 290}] [expr {[dict get $low centre] + 145}]
     assora::rect metal1 $x [expr {[dict get $high centre] - 145}] [expr {$x + 290}] [expr {$ry2 - $m1}]
+}
+
+# every rectangle that draw paints as {layer x1 y1 x2 y2 net}
+# Nets are the buses, L<i> and G<i> per leg, VDD for the wells and their ring, DUMMY<k>
+# for the dummy legs and R<k> for each resistor body.
+proc assora::resarray::shapes {g} {
+    variable head
+    set near [dict get $g near]
+    set far [dict get $g far]
+    set near_x [dict get $g near_x]
+    set bands [dict get $g bands]
+    set count [llength [dict get $g legs]]
+    set shapes {}
+
+    # switch rows at their bands
+    for {set i 0} {$i < $count} {incr i} {
+        set y [dict get [lindex $bands [expr {$i + 1}]] diff_y]
+        set nets [dict create S $near D L$i G G$i B VDD]
+        foreach shape [assora::mosrow::shapes [lindex [dict get $g rows] $i]] {
+            lassign $shape layer x1 y1 x2 y2 net
+            lappend shapes [list $layer $x1 [expr {$y1 + $y}] $x2 [expr {$y2 + $y}] [dict get $nets $net]]
+        }
+    }
+
+    # legs: heads, body and the cuts in the heads
+    set k 0
+    foreach band $bands {
+        set c [dict get $band centre]
+        set x [dict get $band left]
+        set right [dict get $band right]
+        if {[dict get $band dummy]} {
+            set nets [list DUMMY$k DUMMY$k]
+        } else {
+            set nets [list L[expr {$k - 1}] $far]
+        }
+        lappend shapes [list xhrpoly [expr {$x + $head}] [expr {$c - 175}] [expr {$right - $head}] \
+            [expr {$c + 175}] R$k]
+        foreach hx [list $x [expr {$right - $head}]] net $nets {
+            set cx1 [expr {$hx + 200}]
+            set cx2 [expr {$hx + $head - 200}]
+            lappend shapes [list xpc $hx [expr {$c - 175}] [expr {$hx + $head}] [expr {$c + 175}] $net]
+            lappend shapes [list viali $cx1 [expr {$c - 85}] $cx2 [expr {$c + 85}] $net]
+            if {![dict get $band dummy]} {
+                lappend shapes [list via1 $cx1 [expr {$c - 130}] $cx2 [expr {$c + 130}] $net]
+            }
+        }
+        incr k
+    }
+
+    # wires, then the vias of the stubs and buses
+    lappend shapes {*}[dict get $g wires]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [dict get [lindex $bands [expr {$i + 1}]] diff_y]
+        set row [lindex [dict get $g rows] $i]
+        lassign [dict get $row source_bar] sy1 sy2
+        lassign [dict get $row gate_bar] gy1 gy2
+        set gc [expr {$y + ($gy1 + $gy2) / 2}]
+        lappend shapes [list via1 -600 [expr {$y + $sy1 + 70}] -340 [expr {$y + $sy2 - 70}] $near]
+        lappend shapes [list via2 [expr {$near_x + 50}] [expr {$y + $sy1 + 50}] [expr {$near_x + 350}] \
+            [expr {$y + $sy2 - 50}] $near]
+        lappend shapes [list via1 -600 [expr {$gc - 130}] -340 [expr {$gc + 130}] G$i]
+    }
+
+    # n-tap ring of the switch wells
+    lappend shapes {*}[assora::guardring::shapes [dict get $g ring] VDD]
+    return $shapes
+}
+
+# the metal1 straps of tie_dummies as shapes on the ring's net
+proc assora::resarray::tie_shapes {g ring net} {
+    lassign [dict get $ring outer] rx1 ry1 rx2 ry2
+    lassign [dict get $ring metal1] m1 m2
+    set bands [dict get $g bands]
+    set x [expr {[dict get [lindex $bands 0] left] + 140}]
+    set low [lindex $bands 0]
+    set high [lindex $bands end]
+    return [list \
+        [list metal1 $x [expr {$ry1 + $m1}] [expr {$x + 290}] [expr {[dict get $low centre] + 145}] $net] \
+        [list metal1 $x [expr {[dict get $high centre] - 145}] [expr {$x + 290}] [expr {$ry2 - $m1}] $net]]
+}
+
+# wiring capacitance in fF of the two buses as Magic extracts it
+# With a p-tap ring, the ring is the substrate on net VSS and the dummy legs are tied to it.
+proc assora::resarray::estimate {g {ring ""}} {
+    set shapes [shapes $g]
+    set substrate ""
+    if {$ring ne ""} {
+        if {[dict get $ring kind] ne "ptap"} {
+            error "resarray: the dummy legs tie to a ptap ring, got '[dict get $ring kind]'"
+        }
+        set substrate VSS
+        set shapes [lmap shape $shapes {
+            if {[string match DUMMY* [lindex $shape 5]]} {
+                lset shape 5 VSS
+            }
+            set shape
+        }]
+        lappend shapes {*}[assora::guardring::shapes $ring VSS] {*}[tie_shapes $g $ring VSS]
+    }
+    return [assora::wiring::totals $shapes [list [dict get $g near] [dict get $g far]] $substrate]
+}
+
+# estimate of an array from the draw arguments
+proc assora::resarray::estimate_for {legs fingers side {width 350} {finger_w 1000} {switch_l 150}} {
+    return [estimate [geometry $legs $fingers $side $width $finger_w $switch_l]]
+}
+
+# estimate of an array of the default leg and switch sizes, with a p-tap ring drawn around
+# its bbox and the dummies tied to it
+proc assora::resarray::estimate_in_ring {legs fingers side {clearance ""} {ring_width 410}} {
+    set g [geometry $legs $fingers $side]
+    set ring [assora::guardring::geometry ptap {*}[dict get $g bbox] $clearance $ring_width]
+    return [estimate $g $ring]
 }

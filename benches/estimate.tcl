@@ -1,8 +1,9 @@
-# Selector estimate against extraction
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+# Generator estimates against extraction
+set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib spice.tcl]
 source [file join $root layout primitives resarray.tcl]
 source [file join $root benches selector measure.tcl]
+source [file join $root benches wiring.tcl]
 
 # corner and files from signoff, or from the command line
 proc setting {name {default ""}} {
@@ -58,6 +59,35 @@ puts $report
 set out [open [file join $work estimate.md] w]
 puts $out $report
 close $out
+set out [open [file join $work estimate.txt] w]
+foreach entry $rows {
+    foreach {quantity est ext} {ron ron_est ron_ext cb cB_est cB_ext cc cC_est cC_ext} {
+        set e [dict get $entry $est]
+        set x [dict get $entry $ext]
+        puts $out [format "%s %02b %.4g %.4g %.2f" $quantity [dict get $entry code] $e $x [selector::error_pct $e $x]]
+    }
+}
+close $out
+# wiring per signal net of every sample cell, from build/extracted
+set samples {}
+foreach script [lsort [glob [file join $root layout cells sample_*.tcl]]] {
+    set cell [file rootname [file tail $script]]
+    set estimate [wiring::sample_estimate $root $cell]
+    set extracted [wiring::net_caps [file join $root build extracted $cell.spice] $cell]
+    foreach row [wiring::compare $estimate $extracted] {
+        lappend samples [list $cell {*}$row]
+        lappend cap_errors [lindex $row 3]
+    }
+}
+set out [open [file join $work samples.txt] w]
+foreach row $samples {
+    lassign $row cell net est ext err
+    set line [format "%s %s %.3f %.3f %.2f" $cell $net $est $ext $err]
+    puts $out $line
+    puts "estimate: $line"
+}
+close $out
+
 for {set code 0} {$code < [llength $rows]} {incr code} {
     set entry [lindex $rows $code]
     set name [format %02b $code]

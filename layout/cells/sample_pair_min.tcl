@@ -1,0 +1,9 @@
+# Smallest interdigitated pair sample
+set pair {nfet_01v8 420 150 1 abab}
+set estimate [list assora::pair::estimate_for {*}$pair]
+
+# Stop here when a bench sources this file for the parameters alone.
+if {[info commands box] eq ""} {
+    return
+}
+assora::pair::draw sample_pair_min {*}$pair

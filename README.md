@@ -8,9 +8,10 @@ The primitives draw with Magic's own paint, box and label commands from the sky1
 
 | Part | Source | State |
 |---|---|---|
-| mosrow, guardring, resarray | layout/primitives | generators with sample cells signed off in drc, lvs and pex |
+| mosrow, guardring, mirror, pair, resarray, mimcap | layout/primitives | generators with sample cells signed off in drc, lvs and pex, described in doc/primitives.md |
 | decoder (2-to-4, active-low outputs) | layout/cells/decoder.tcl, xschem/decoder.sch | signed off in drc, lvs and pex |
 | selector (4:1 Rf band selector) | layout/cells/selector.tcl, xschem/selector.sch | signed off in drc, lvs and pex, characterised in doc/selector.md |
+| guard-ring check | checks/guardring.py | run on every cell that draws a pair or a mirror |
 | amplifier, reference | | not built yet |
 
 The open items are listed in signoff/pending, and failing own tests that are known and kept are listed in tests/misses. CI prints both.
@@ -25,7 +26,10 @@ You need Magic, Netgen, xschem, ngspice, KLayout, Tcl with tcllib, GNU make, and
 | `make test` | runs the own tests in tests/ and then `signoff run signoff/bandamp.toml` |
 | `make build/mag/selector.mag` | builds one cell and the subcells it draws |
 | `tclsh benches/selector/calibrate.tcl` | refits the switch model that the resarray estimate reads (layout/primitives/switch_model.tcl) |
-| `signoff sim signoff/bandamp.toml estimate --corner tt` | compares the selector estimate with its extracted netlist at one corner |
+| `make extracted` | writes the extracted netlist of every sample cell to build/extracted with `signoff extract` |
+| `make speed` | times the pair generator against the kit's device generator |
+| `signoff sim signoff/bandamp.toml estimate --corner tt` | compares the generator estimates with the extracted netlists at one corner |
+| `python3 checks/guardring.py GDS TOP` | checks that every pair and mirror in a GDS sits in a closed tap ring of the right type |
 
 `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While rows of signoff/pending are still open the run ends with SIGNOFF OPEN, which CI accepts, and no release is cut.
 
@@ -41,23 +45,27 @@ set row [assora::mosrow::draw pfet_01v8 1000 150 4 1]
 set ring [assora::guardring::draw ntap {*}[dict get $row bbox]]
 ```
 
-| Generator | Call | Returns |
-|---|---|---|
-| mosrow | `assora::mosrow::draw device w l fingers dummies` (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | bbox, source, gate and drain bar positions |
-| guardring | `assora::guardring::draw ptap\|ntap x1 y1 x2 y2 ?clearance? ?width?` | outer and inner edges, metal1 band |
-| resarray | `assora::resarray::draw name legs fingers side` (legs in nm of model length, side b or c) | bands, buses and pins |
+| Generator | Call |
+|---|---|
+| mosrow | `assora::mosrow::draw device w l fingers dummies ?iso?` (nfet_01v8, nfet_01v8_lvt, pfet_01v8) |
+| guardring | `assora::guardring::draw ptap\|ntap\|iso x1 y1 x2 y2 ?clearance? ?width?` |
+| mirror | `assora::mirror::draw name device w l units ratio ?dummies?` |
+| pair | `assora::pair::draw name device w l units pattern ?dummies?` (abab, abba, 2x2) |
+| resarray | `assora::resarray::draw name legs fingers side` (legs in nm of model length, side b or c) |
+| mimcap | `assora::mimcap::draw units_x units_y unit_w unit_l` |
 
-The resarray estimate runs in plain tclsh. `assora::resarray::ron corner width vgate vchannel vbody` gives a switch on-resistance in ohm, and `assora::resarray::node_caps geometry corner code` gives the capacitance in fF on nodes B and C with one leg on. A cell script in layout/cells may end its parameter block with a return when Magic is absent, so that benches can read its parameters (see layout/cells/selector.tcl).
+Each generator's `estimate_for`, called with the same arguments as its `draw`, returns the wiring capacitance of its signal nets in fF as Magic will extract it (for resarray, the two buses). It runs in plain tclsh through the shared model in layout/primitives/wiring.tcl. For the selector, `assora::resarray::ron corner width vgate vchannel vbody` gives a switch on-resistance in ohm, and `assora::resarray::node_caps geometry corner code` gives the capacitance in fF on nodes B and C with one leg on. A cell script in layout/cells sets its parameters and its `estimate` first and returns there when Magic is absent, so that benches can read them (see layout/cells/selector.tcl).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| layout/primitives | one generator per primitive, and the generated switch model |
+| layout/primitives | one generator per primitive, the shared capacitance model, and the generated switch model |
 | layout/cells | cell scripts that make builds |
 | xschem | schematics, symbols, xschemrc, and the sample cells' SPICE schematics |
-| benches | binning bench and the selector benches |
+| benches | binning, estimate, pair matching and speed benches, and the selector's characterisation |
 | lib | ngspice runner with the kit's init |
+| checks | the guard-ring check |
 | signoff | configuration, the locked limits and the pending list |
 | tests | own tests, tests/cases, tests/faults, tests/misses |
 | doc | design notes and the design review table |
