@@ -30,7 +30,7 @@ Each generator has sample cells in layout/cells, listed in signoff/bandamp.toml,
 
 Every estimate goes through layout/primitives/wiring.tcl, a plain-Tcl copy of the way Magic extracts wiring capacitance from the kit's sky130A.tech values: area capacitance shielded by the nearest layer below, fringe shares that fall off with distance, sidewall coupling within an 8 µm halo, the p-well and contact cuts that Magic rebuilds when it reads a GDS back, and a substrate that is either tied by a p-tap ring or left untied. A generator lists the shapes it draws with their nets, and the model returns the capacitance of each net to every other net. The figure compared is the sum of a net's Cw capacitors in the extracted netlist.
 
-The table holds every sample cell and signal net. The extracted netlists come from `make extracted` (`signoff extract signoff/bandamp.toml` on every sample), and the comparison is the one that tests/estimate_samples.test and the estimate bench of `signoff run signoff/bandamp.toml` make, run on 2026-12-22 from the sources of commit COMMIT.
+The table holds every sample cell and signal net. The extracted netlists come from `make extracted` (`signoff extract signoff/bandamp.toml` on every sample), and the comparison is the one that tests/estimate_samples.test and the estimate bench of `signoff run signoff/bandamp.toml` make, run on 2026-12-22 from the sources of commit 360216d.
 
 | Cell | Net: estimate / extracted in fF (error) | Worst |
 |---|---|---|
