@@ -118,6 +118,13 @@ proc assora::guardring::draw {kind x1 y1 x2 y2 {clearance ""} {width 410}} {
     return $r
 }
 
+# label a port on the metal1 band of the ring's left side
+proc assora::guardring::pin {r name index} {
+    lassign [dict get $r outer] x1 y1 x2 y2
+    lassign [dict get $r metal1] inner outer
+    assora::pin $name metal1 [expr {$x1 + $inner}] [expr {$y1 + $outer}] [expr {$x1 + $outer}] [expr {$y2 - $outer}] $index
+}
+
 # wiring capacitance in fF of the ring's net alone, as Magic extracts it
 # A p-tap ring is the substrate itself, so on its own it has none.
 proc assora::guardring::estimate {r {net B}} {

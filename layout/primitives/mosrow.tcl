@@ -310,3 +310,31 @@ proc assora::mosrow::estimate_in_ring {device w l fingers dummies kind {clearanc
     set shapes [concat [shapes $g] [assora::guardring::shapes $ring B]]
     return [assora::wiring::totals $shapes {D G S B} $substrate]
 }
+
+# label D, G and S on the row's bars, then the body on a ring's left side, or B and NW of an isolated row
+proc assora::mosrow::pins {row {ring ""}} {
+    lassign [dict get $row drain_x] dx1 dx2
+    lassign [dict get $row drain_bar] dy1 dy2
+    lassign [dict get $row gate_x] gx1 gx2
+    lassign [dict get $row gate_bar] gy1 gy2
+    lassign [dict get $row source_x] sx1 sx2
+    lassign [dict get $row source_bar] sy1 sy2
+    assora::pin D metal2 $dx1 $dy1 $dx2 $dy2 1
+    assora::pin G metal1 $gx1 $gy1 $gx2 $gy2 2
+    assora::pin S metal1 $sx1 $sy1 $sx2 $sy2 3
+    if {[dict exists $row body]} {
+        assora::guardring::pin [dict get $row body] B 4
+        assora::guardring::pin [dict get $row ring] NW 5
+    } else {
+        assora::guardring::pin $ring B 4
+    }
+}
+
+# draw a sample row inside its own guard ring with its ports
+proc assora::mosrow::draw_in_ring {device w l fingers dummies kind {clearance ""} {width 410}} {
+    set row [draw $device $w $l $fingers $dummies]
+    set ring [assora::guardring::draw $kind {*}[dict get $row bbox] $clearance $width]
+    pins $row $ring
+    return [list $row $ring]
+}
+
