@@ -10,7 +10,7 @@ SAMPLES := $(basename $(notdir $(wildcard layout/cells/sample_*.tcl)))
 SCHEMATICS := $(basename $(notdir $(wildcard xschem/*.sch)))
 PRIMITIVES := $(wildcard layout/primitives/*.tcl) layout/build.tcl
 
-.PHONY: all mag gds spice extracted test own-tests signoff speed clean
+.PHONY: all mag gds spice extracted test own-tests signoff speed analysis clean
 all: mag gds spice
 
 mag: $(CELLS:%=build/mag/%.mag)
@@ -28,7 +28,8 @@ build/gds/%.gds: build/mag/%.mag layout/gds.tcl
 	ASSORA_CELL=$* $(MAGIC) layout/gds.tcl > build/log/$*.gds.log 2>&1 || (tail -20 build/log/$*.gds.log; exit 1)
 	@test -f $@ || (echo "$@ was not written"; exit 1)
 
-build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# a schematic netlists the schematics of its symbols too, so it depends on all of them
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/spice
 	$(XSCHEM) -o build/spice $<
 	@grep -q '^\.subckt $*' $@ || (echo "$@ has no .subckt $*"; exit 1)
@@ -48,6 +49,10 @@ own-tests:
 signoff:
 	@mkdir -p build/test
 	signoff run signoff/bandamp.toml 2>&1 | tee build/test/signoff.txt; exit $${PIPESTATUS[0]}
+
+# hand analysis of the gyrator core against ngspice
+analysis: build/spice/gyrator.spice
+	tclsh analysis/run.tcl
 
 # pair generator against the kit's device generator, timed in one Magic run
 speed:

@@ -116,3 +116,58 @@ proc spice::figure {figures name} {
     }
     return [dict get $figures $key]
 }
+
+# compose a model header for any process and res/cap corner
+#
+# The kit's sections pair ss and ff with nominal R and C only, so a corner
+# such as ss with high R and C is built here with the same includes in the
+# same order as a section of the kit library (ss, hh), with absolute paths
+# because the includes of a section are relative to the library file.
+proc spice::corner_header {process res cap} {
+    if {$process ni {tt ss ff sf fs}} {
+        error "spice: unknown process corner '$process'"
+    }
+    foreach {kind value} [list res $res cap $cap] {
+        if {$value ni {nom low high}} {
+            error "spice: unknown $kind corner '$value'"
+        }
+    }
+    set root [file dirname [kit_library]]
+
+    # set the switches as in every kit section
+    set lines [list "* $process FETs, $res R, $cap C"]
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+
+    # include the corner parameters
+    set files [list continuous/parameters_fet_$process.spice \
+        continuous/parameters_res_$res.spice continuous/parameters_cap_$cap.spice]
+
+    # include the continuous models
+    foreach name {global fet bjt diodes resistors capacitors} {
+        lappend files continuous/models_$name.spice
+    }
+
+    # include the discrete models, named typical for nominal in the kit
+    set rescap [string map {nom typical} "res_${res}__cap_$cap"]
+    if {$res eq "nom" || $cap eq "nom"} {
+        if {$res ne $cap} {
+            error "spice: the kit has no discrete models for $res R with $cap C"
+        }
+    }
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/$rescap.spice rescap/${rescap}__lin.spice
+
+    foreach name $files {
+        set path [file join $root $name]
+        if {![file exists $path]} {
+            error "spice: kit file $path not found"
+        }
+        lappend lines ".include $path"
+    }
+    return [join $lines \n]
+}

@@ -54,7 +54,7 @@ test_error selector_ron_garbled { assora::resarray::ron tt 4 0 1.4x 1.8 } "*must
 test_error selector_ron_corner { assora::resarray::ron nokit 4 0 1.45 1.8 } "*no switch model*"
 
 # leg resistance against a hand calculation: 9.06 um leg at tt
-set hand_leg [expr {325.0 * (9.06 + 0.247) / 0.349 + 345.8312 / (0.349 + 0.1558)}]
+set hand_leg [expr {325.0 * (9.06 + 0.247) / 0.326152 + 345.8312 / (0.326152 + 0.1558)}]
 test selector_leg_hand { near [assora::resarray::leg_ohms 9060 tt] $hand_leg 1e-9 }
 
 # node capacitance inputs
@@ -116,3 +116,10 @@ test_error selector_estimate_leg_garbled {
 test_error selector_estimate_fingers_missing {
     assora::resarray::estimate_in_ring {2160 5000} {1} c
 } "*2 legs but 1*"
+
+# switch sizing rounds up to an even finger count
+test selector_switches_even { assora::resarray::size_switches {9060} 0.05 } 12
+test selector_switches_share {
+    set ron [assora::resarray::ron tt 12 0 1.45 1.8]
+    expr {$ron <= 0.05 * [assora::resarray::leg_ohms 9060 tt] && [assora::resarray::ron tt 10 0 1.45 1.8] > 0.05 * [assora::resarray::leg_ohms 9060 tt]}
+}

@@ -76,3 +76,65 @@ test_error spice_run_no_kit {
         error $message
     }
 } {*kit init*not found*}
+
+# composed corner headers
+test spice_corner_header_files {
+    set header [spice::corner_header ss high high]
+    set names {}
+    foreach line [split $header \n] {
+        if {[regexp {^\.include (.*)$} $line -> path]} {
+            lappend names [file tail [file dirname $path]]/[file tail $path]
+        }
+    }
+    lrange $names 0 2
+} {continuous/parameters_fet_ss.spice continuous/parameters_res_high.spice continuous/parameters_cap_high.spice}
+test spice_corner_header_discrete {
+    set header [spice::corner_header ff low low]
+    list [regexp {corners/ff\.spice\n} $header] [regexp {rescap/res_low__cap_low__lin\.spice$} $header]
+} {1 1}
+test_error spice_corner_header_process {
+    spice::corner_header xx high high
+} {*unknown process corner 'xx'*}
+test_error spice_corner_header_res {
+    spice::corner_header ss medium high
+} {*unknown res corner 'medium'*}
+test_error spice_corner_header_mixed {
+    spice::corner_header ss nom high
+} {*no discrete models for nom R with high C*}
+
+# composed headers against the kit's own sections
+#
+# The resistor compares only between headers with the same FET corner,
+# because res_high_po takes its width bias from the FET corner's poly CD.
+proc header_figures {name header} {
+    global work
+    set deck [string map [list HEADER $header] [read_spice_case header_probe.sp]]
+    spice::figures [spice::run $work $name $deck]
+}
+proc read_spice_case {name} {
+    set in [open [file join tests cases spice $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+proc same {a b} {
+    expr {abs($a - $b) <= 1e-9 * abs($b)}
+}
+set kit [spice::kit_library]
+test spice_corner_header_against_hh {
+    set composed [header_figures composed_tt [spice::corner_header tt high high]]
+    set section [header_figures section_hh ".lib $kit hh"]
+    set verdict {}
+    foreach name {inmos ires cmim} {
+        lappend verdict [same [spice::figure $composed $name] [spice::figure $section $name]]
+    }
+    set verdict
+} {1 1 1}
+test spice_corner_header_ss_high {
+    set composed [header_figures composed_ss [spice::corner_header ss high high]]
+    set slow [header_figures section_ss ".lib $kit ss"]
+    set high [header_figures section_hh ".lib $kit hh"]
+    list [same [spice::figure $composed inmos] [spice::figure $slow inmos]] \
+        [same [spice::figure $composed cmim] [spice::figure $high cmim]] \
+        [expr {[spice::figure $composed cmim] > 1.1 * [spice::figure $slow cmim]}]
+} {1 1 1}

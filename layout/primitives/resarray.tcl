@@ -293,19 +293,28 @@ proc assora::resarray::ron {corner width vgate vchannel vbody} {
 # leg resistance in ohm from the kit model: body sheet, head and length
 proc assora::resarray::leg_ohms {length corner} {
     set sheet [dict get {tt 325.0 ss_hot 370.0 ff_cold 277.0} $corner]
-    set weff 0.349
+    set weff [leg_width $corner]
     set l [expr {$length / 1000.0}]
     return [expr {$sheet * ($l + 0.247) / $weff + 345.8312 / ($weff + 0.1558)}]
 }
 
-# smallest finger count per leg that keeps the switch under a share of its leg at tt
+# effective width in um of a 0.35 um leg: the kit model's width bias, its
+# narrow-width term below 0.69 um, and the poly CD of the FET corner
+proc assora::resarray::leg_width {corner} {
+    set polycd [dict get {tt 0.0 ss_hot 5.5e-9 ff_cold -5.5e-9} $corner]
+    return [expr {0.35 - 0.001 + $polycd * 2e6 - 0.0672 * (0.69 - 0.35) + 2 * $polycd}]
+}
+
+# smallest even finger count per leg that keeps the switch under a share of its leg at tt
+# An even count ties both dummies of a row to its bus side, so the leg node, which an off
+# leg hangs on the far node, carries no dummy gate and no shorted-dummy diffusion.
 proc assora::resarray::size_switches {legs share {finger_w 1000} {vchannel 1.45} {vdd 1.8}} {
     set fingers {}
     foreach length $legs {
         set target [expr {$share * [leg_ohms $length tt]}]
-        set count 1
+        set count 2
         while {[ron tt [expr {$count * $finger_w / 1000.0}] 0 $vchannel $vdd] > $target} {
-            incr count
+            incr count 2
         }
         lappend fingers $count
     }
@@ -424,7 +433,7 @@ proc assora::resarray::dummy_lump {corner area perimeter dummies w} {
 proc assora::resarray::body_cap {length corner} {
     variable body_cap
     variable cap_factor
-    return [expr {$body_cap * 0.349 * ($length / 1000.0 + 2.08) * [dict get $cap_factor $corner]}]
+    return [expr {$body_cap * [leg_width $corner] * ($length / 1000.0 + 2.08) * [dict get $cap_factor $corner]}]
 }
 
 # capacitance in fF at node B and node C with leg 'code' on, the other node grounded
