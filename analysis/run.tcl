@@ -201,6 +201,7 @@ foreach result $results {
 }
 
 # take the parts that the equations leave out from one three-node model in turn
+set first [lindex $results 0]
 set steps [list "three-node model" "" {} "without C_B" "removing C_B" {cb 0.0} \
     "and without the off legs" "removing the off legs" {off {}} "and without C_C" "removing C_C" {cc 0.0} \
     "and without C_AB (Cgd4)" "removing C_AB (Cgd4)" {cab 0.0} \

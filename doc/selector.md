@@ -44,7 +44,7 @@ The estimates are the committed generator's (`assora::resarray::node_caps`). The
 
 The estimate bench (benches/selector/estimate.tcl) simulates the extracted selector and compares it with the generator's estimate code by code. Ron is the drop across the on switch divided by the leg current, with node B at 1.45 V and node C 10 mV lower. C(B) and C(C) are the capacitance at one node at 1 MHz with the other node held at 1.45 V, which includes the on leg as the kit models it and every off leg with the parts it hangs from that node.
 
-Tables from the estimate bench, `signoff sim signoff/bandamp.toml estimate --corner CORNER` run on 2026-12-23 on commit SELCOMMIT (build/signoff/bandamp.sim.estimate/spec/estimate/CORNER/estimate.md). The extracted figures are the same as in the first build of the cell (commit 49b9064), because the layout has not changed since. The estimates moved when the leg resistance took the kit's effective width.
+Tables from the estimate bench, `signoff sim signoff/bandamp.toml estimate --corner CORNER` run on 2026-12-23 on commit 74b2ed7 (build/signoff/bandamp.sim.estimate/spec/estimate/CORNER/estimate.md). The extracted figures are the same as in the first build of the cell (commit 49b9064), because the layout has not changed since. The estimates moved when the leg resistance took the kit's effective width.
 
 tt (27 °C, 1.8 V)
 
