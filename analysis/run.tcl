@@ -59,7 +59,8 @@ set date [clock format [clock seconds] -format %Y-%m-%d]
 set commit unknown
 if {![catch {exec git -C $root rev-parse --short HEAD} hash]} {
     set commit $hash
-    if {![catch {exec git -C $root status --porcelain} changes] && $changes ne ""} {
+    # the report itself does not count, since every run rewrites it
+    if {![catch {exec git -C $root status --porcelain -- . :!analysis/report.md} changes] && $changes ne ""} {
         append commit " with uncommitted changes"
     }
 }
