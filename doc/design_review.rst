@@ -24,12 +24,12 @@ Findings of the plan review
      - critical
      - A trim of I1 alone moved fc by only 1.8 to 14% over its range, because gm4 and gds4 rise together in (1 + Rf gds4). The extreme corners need about ±22%, so fc_00 fails at both whatever code is chosen.
      - The trimmed reference sets I(M3) through the servo, and gm3 then moves every code by a similar ratio. I1 stays fixed. A binary MIM bank at node B is not adopted because the specification makes the reference's bias code the trim element, and it remains the fallback if three recorded attempts cannot reach ±5%.
-     - Not built yet. The trim-reach run (all 16 codes at tt, ss_hot, ff_cold and the rc crossings, with one code bringing 00, 01 and 10 within ±4%) is pending row ``unbuilt:study:trim_reach``. The trim routine and its out-of-range report are ``unbuilt:trim:routine``. See also S3 below.
+     - Not built yet. The trim-reach run (all 16 codes at tt, ss_hot, ff_cold and the rc crossings, with one code bringing 00, 01 and 10 within ±4%) is pending row ``unbuilt:study:trim_reach``. The trim routine and its out-of-range report are ``unbuilt:trim:routine``. The first sizing study with bench bias (Gyrator core) found one I(M3) per corner that brings codes 00, 01 and 10 within 2.0%, at 0.88 to 1.80 of nominal, with sizes that fail R3 and R6. See also S3 below.
    * - R3
      - critical
      - S21 equals 2 \|Z_A\| / (Zin + 50 Ω) · A_SF. With gm2 + gmb2 = 20 mS, gm2 · ro2 = 25 and 11.3 dB of follower loss, \|Z_A\| must lie between 735 Ω and 1.25 kΩ at every code, corner and trim code. With fixed bias the probe left this window at both extreme corners.
      - A drawn res_high_po shunt R_A of about 1 kΩ at node A sets \|Z_A\| at the centre, and the gyrator's own parallel resistance is made several times higher, so the spread follows the resistor corner. The follower is sized for less loss.
-     - Not built yet. zA_XX beside S21 and S11 at the three corners and at trim codes 0 and 15 comes from the rf bench, pending row ``unbuilt:bench:s_parameters``. The rows ``bandamp:spec:s21_00*``, ``bandamp:spec:s21_01*``, ``bandamp:spec:s21_10*`` and the matching s11 rows stay pending.
+     - Not built yet. zA_XX beside S21 and S11 at the three corners and at trim codes 0 and 15 comes from the rf bench, pending row ``unbuilt:bench:s_parameters``. The rows ``bandamp:spec:s21_00*``, ``bandamp:spec:s21_01*``, ``bandamp:spec:s21_10*`` and the matching s11 rows stay pending. The first sizing study (Gyrator core, Targets not met) could not hold the window at any corner but tt: with R_A fixed, the gyrator's own conductance at the centre still moves by 0.4 mS to 1.2 mS between codes and further with the trim.
    * - R4
      - critical
      - The stack VGS4 + VGS3 + VSD(I1) put node B 66 to 245 mV above VDD at ss_hot with 4 µm lvt devices. With 20 µm devices it left 91 to 152 mV at ss_cold, where I1 needs more than 80 mV at -40 °C.
@@ -39,7 +39,7 @@ Findings of the plan review
      - major
      - Equation (13) has no node B term, yet C_B set fc. At Rf = 20 kΩ the peak moved from 4.22 GHz with 1 fF at node B to 1.21 GHz with 0.2 pF, 1.5 to 4.8 times away from the equation over the probes. The off legs at node B change with the code, and 10 fF at node C cost 2.6 to 3.9 dB of S21.
      - C_B is a drawn cap_mim_m3_1 capacitor large against the off legs and switches. Node C has a capacitance budget in fF, and the switch side is chosen from the estimate of each option's capacitance on node C. The analysis adds a three-node model (C_A, C_B, Cgs3) beside equations (8) to (13), and the legs are sized from .ac with the drawn C_B.
-     - For the switch side and node C, the estimate bench (benches/selector/estimate.tcl, bench estimate in signoff/bandamp.toml) compares the generator's switch on-resistance and node B and node C capacitance with the extracted selector at tt, ss_hot and ff_cold. The switches face node B, chosen from the generator's estimate, and the extracted node C is 39.4 fF to 40.6 fF at tt over codes 00 to 10, against 46.3 fF to 51.1 fF with the switches at C (Band selector, Switch side). Node C has no budget in fF yet. The analysis part is not built yet. The three-node model and its comparison with .ac Zin at three Rf values and two C_B values, including the case without C_B that must fail, are pending row ``unbuilt:study:hand_analysis``.
+     - For the switch side and node C, the estimate bench (benches/selector/estimate.tcl, bench estimate in signoff/bandamp.toml) compares the generator's switch on-resistance and node B and node C capacitance with the extracted selector at tt, ss_hot and ff_cold. The switches face node B, chosen from the generator's estimate, and the extracted node C is 39.4 fF to 40.6 fF at tt over codes 00 to 10, against 46.3 fF to 51.1 fF with the switches at C (Band selector, Switch side). Node C has no budget in fF yet. The gyrator hand analysis (analysis/report.md, ``make analysis``) compares equations (8) to (13) and a three-node model with .ac Zin of the gyrator schematic at codes 00, 01 and 10 and two C_B values at tt: the three-node model is within 2.7% on fc, and equation (13) and the three-node model without C_B fail the 10% bound in every case. tests/analysis.test holds the case without C_B that must fail.
    * - R6
      - major
      - With a large C_B the peak \|Z_A\| reached 48 kΩ and Re(Y_A) fell to -0.48 mS at 0.40 GHz. With 50 fF at node B, S11 reached +2.3 dB. The input resistance can turn negative and the block can oscillate.

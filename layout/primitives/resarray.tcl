@@ -526,14 +526,9 @@ proc assora::resarray::choose_side {legs fingers codes} {
 
 # tie the dummy legs to a p-tap ring drawn around the array, in metal1
 proc assora::resarray::tie_dummies {g ring} {
-    lassign [dict get $ring outer] rx1 ry1 rx2 ry2
-    lassign [dict get $ring metal1] m1 m2
-    set bands [dict get $g bands]
-    set x [expr {[dict get [lindex $bands 0] left] + 140}]
-    set low [lindex $bands 0]
-    set high [lindex $bands end]
-    assora::rect metal1 $x [expr {$ry1 + $m1}] [expr {$x + 290}] [expr {[dict get $low centre] + 145}]
-    assora::rect metal1 $x [expr {[dict get $high centre] - 145}] [expr {$x + 290}] [expr {$ry2 - $m1}]
+    foreach shape [tie_shapes $g $ring VSS] {
+        assora::rect {*}[lrange $shape 0 4]
+    }
 }
 
 # every rectangle that draw paints as {layer x1 y1 x2 y2 net}
@@ -602,7 +597,7 @@ proc assora::resarray::shapes {g} {
     return $shapes
 }
 
-# the metal1 straps of tie_dummies as shapes on the ring's net
+# the metal1 straps that tie the dummy legs to the ring, as shapes on the ring's net
 proc assora::resarray::tie_shapes {g ring net} {
     lassign [dict get $ring outer] rx1 ry1 rx2 ry2
     lassign [dict get $ring metal1] m1 m2

@@ -1,6 +1,6 @@
 # Gyrator core
 
-The gyrator turns node A of the amplifier into a parallel resonator. M4 (gate A, drain B) and M3 (gate C, source A, in an isolated p-well with its body on its source) form the loop, I1 feeds node B, the selector places one Rf leg between node B and node C, and R_A shunts node A to VRA. This page gives the first-cut sizes from the sizing study at the worst corners, and the figures that are met and not met with them. The schematic and the selector are not changed by this study. The proposed values below are for you to apply to xschem/gyrator.sch and to the leg lengths of the selector cell.
+The gyrator turns node A of the amplifier into a parallel resonator. M4 (gate A, drain B) and M3 (gate C, source A, in an isolated p-well with its body on its source) form the loop, I1 feeds node B, the selector places one Rf leg between node B and node C, and R_A shunts node A to VRA. This page gives the first-cut sizes from the sizing study at the worst corners, and the figures that are met and not met with them. The schematic and the selector keep the plan's first cut for now. The sizes below meet the headroom gate and the trim reach but fail the |Z_A| window and Re(Y_A) > 0, and they shrink C_B to the smallest MIM, against the plan's intent for C_B (R5), so they wait for that review before they go into xschem/gyrator.sch and the selector's legs.
 
 ## Proposed sizes
 
@@ -18,7 +18,7 @@ The gyrator turns node A of the amplifier into a parallel resonator. M4 (gate A,
 
 Leg lengths are the model length l, as in the leg table of Band selector. The switch sizes were kept as they are, so you must rerun the switch sizing of the selector generator with these legs and then refit the legs once, because the switch of code 10 (878 Ω at tt) is now a large share of a 1.48 µm leg.
 
-These sizes meet the headroom gate (R4) and the trim reach (R2) at every corner, and they fail the |Z_A| window (R3) and Re(Y_A) > 0 (R6). Read Targets not met before you apply them.
+These sizes meet the headroom gate (R4) and the trim reach (R2) at every corner, and they fail the |Z_A| window (R3) and Re(Y_A) > 0 (R6), as described under Targets not met.
 
 ## Study bench
 
