@@ -12,6 +12,7 @@ The primitives draw with Magic's own paint, box and label commands from the sky1
 | decoder (2-to-4, active-low outputs) | layout/cells/decoder.tcl, xschem/decoder.sch | signed off in drc, lvs and pex |
 | selector (4:1 Rf band selector) | layout/cells/selector.tcl, xschem/selector.sch | signed off in drc, lvs and pex, characterised in doc/selector.md |
 | guard-ring check | checks/guardring.py | run on every cell that draws a pair or a mirror |
+| gyrator core (active inductor) | xschem/gyrator.sch | schematic with hand analysis (analysis/report.md) and a first sizing study (doc/gyrator.md) |
 | amplifier, reference | | not built yet |
 
 The open items are listed in signoff/pending, and failing own tests that are known and kept are listed in tests/misses. CI prints both.
@@ -28,6 +29,8 @@ You need Magic, Netgen, xschem, ngspice, KLayout, Tcl with tcllib, GNU make, and
 | `tclsh benches/selector/calibrate.tcl` | refits the switch model that the resarray estimate reads (layout/primitives/switch_model.tcl) |
 | `make extracted` | writes the extracted netlist of every sample cell to build/extracted with `signoff extract` |
 | `make speed` | times the pair generator against the kit's device generator |
+| `make analysis` | compares the gyrator hand analysis with ngspice and rewrites analysis/report.md |
+| `tclsh study/gyrator/corners.tcl N` | runs sizing attempt N of the gyrator core at five corners (doc/gyrator.md) |
 | `signoff sim signoff/bandamp.toml estimate --corner tt` | compares the generator estimates with the extracted netlists at one corner |
 | `python3 checks/guardring.py GDS TOP` | checks that every pair and mirror in a GDS sits in a closed tap ring of the right type |
 
@@ -66,6 +69,8 @@ Each generator's `estimate_for`, called with the same arguments as its `draw`, r
 | benches | binning, estimate, pair matching and speed benches, and the selector's characterisation |
 | lib | ngspice runner with the kit's init |
 | checks | the guard-ring check |
+| analysis | hand analysis of the gyrator core and its generated report |
+| study | sizing studies |
 | signoff | configuration, the locked limits and the pending list |
 | tests | own tests, tests/cases, tests/faults, tests/misses |
 | doc | design notes and the design review table |
