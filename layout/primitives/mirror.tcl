@@ -52,15 +52,11 @@ proc assora::mirror::geometry {device w l units ratio {dummies 1}} {
     set legs [pattern $units $ratio]
     set fingers [llength $legs]
     set row [assora::mosrow::geometry $device $w $l $fingers $dummies]
-    lassign [dict get $assora::mosrow::layers $device] gate_layer diff_layer contact well
 
     set gates [dict get $row gates]
     set lift [dict get $row lift]
-    set drop [dict get $row drop]
-    set tie [expr {-360 - $drop}]
     set first $dummies
     set last [expr {$first + $fingers - 1}]
-    lassign [dict get $row diff] dx1 dy1 dx2 dy2
 
     # column nets: the row starts on a drain when the diode has a single finger
     set nets {}
@@ -76,43 +72,12 @@ proc assora::mirror::geometry {device w l units ratio {dummies 1}} {
     set left_net [lindex $nets 0]
     set right_net [lindex $nets end]
 
-    set shapes {}
-    if {$well} {
-        lappend shapes [list nwell [expr {$dx1 - 180}] [expr {$dy1 - 180}] [expr {$dx2 + 180}] [expr {$dy2 + 180}] B]
-    }
-
-    # diffusion between the gates, one piece per column
-    for {set k 0} {$k <= $gates} {incr k} {
-        set x1 [expr {$k == 0 ? $dx1 : [assora::mosrow::gate_x $row [expr {$k - 1}]] + $l}]
-        set x2 [expr {$k == $gates ? $dx2 : [assora::mosrow::gate_x $row $k]}]
-        lappend shapes [list $diff_layer $x1 $dy1 $x2 $dy2 [lindex $nets $k]]
-    }
-
-    # gates; dummies reach down to a contact pad
+    # device layers; a dummy gate takes the net of the column it is tied to
+    set gate_nets {}
     for {set k 0} {$k < $gates} {incr k} {
-        set x [assora::mosrow::gate_x $row $k]
-        set active [expr {$k >= $first && $k <= $last}]
-        set net [expr {$active ? "IN" : ($k < $first ? $left_net : $right_net)}]
-        lappend shapes [list poly $x -130 [expr {$x + $l}] 0 $net]
-        lappend shapes [list $gate_layer $x 0 [expr {$x + $l}] $w $net]
-        if {$active} {
-            lappend shapes [list poly $x $w [expr {$x + $l}] [expr {$w + 140}] $net]
-        } else {
-            lappend shapes [list poly $x $w [expr {$x + $l}] [expr {$w + 130}] $net]
-            set xc [expr {$x + $l / 2}]
-            lappend shapes [list pc [expr {$xc - 85}] $tie [expr {$xc + 85}] [expr {-190 - $drop}] $net]
-        }
+        lappend gate_nets [expr {$k < $first ? $left_net : ($k > $last ? $right_net : "IN")}]
     }
-
-    # dummy pads, one poly bar per end
-    # Neighbouring dummies share a bar because separate pads sit closer than poly.2 allows below L = 210 nm.
-    set half [expr {max(135, $l / 2)}]
-    foreach {k1 k2 net} [list 0 [expr {$first - 1}] $left_net [expr {$last + 1}] [expr {$gates - 1}] $right_net] {
-        if {$k2 < $k1} continue
-        set px1 [expr {[assora::mosrow::gate_x $row $k1] + $l / 2 - $half}]
-        set px2 [expr {[assora::mosrow::gate_x $row $k2] + $l / 2 + $half}]
-        lappend shapes [list poly $px1 [expr {-440 - $drop}] $px2 -110 $net]
-    }
+    set shapes [assora::mosrow::device_shapes $row $nets $gate_nets]
 
     # gate strap, its metal1 widened over the diode columns at the row ends
     set bx1 [expr {[assora::mosrow::gate_x $row $first] - 60}]
@@ -143,20 +108,11 @@ proc assora::mirror::geometry {device w l units ratio {dummies 1}} {
     lappend shapes [list viali [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 IN]
     lappend shapes [list metal1 $mx1 [expr {$cy1 - 30}] $mx2 [expr {$cy2 + 30}] IN]
 
-    # source and drain columns; diode drains rise in metal1 to the gate strap
-    for {set k 0} {$k <= $gates} {incr k} {
+    # source columns down, diode drains up in metal1 to the gate strap, output drains to metal2
+    for {set k $first} {$k <= $last + 1} {incr k} {
         set x [assora::mosrow::column_x $row $k]
         set xc [expr {$x + 85}]
-        set net [lindex $nets $k]
-        lappend shapes [list $contact $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
-        if {$k < $first || $k > $last + 1} {
-            lappend shapes [list li $x $tie [expr {$x + 170}] [expr {$w + 20}] $net]
-            continue
-        }
-        set bottom [expr {($k == $first || $k == $last + 1) && $dummies > 0 ? $tie : -20}]
-        lappend shapes [list li $x $bottom [expr {$x + 170}] [expr {$w + 20}] $net]
-        lappend shapes [list viali $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
-        switch $net {
+        switch [lindex $nets $k] {
             S {
                 lappend shapes [list metal1 [expr {$x - 30}] -650 [expr {$x + 200}] $w S]
             }
@@ -169,15 +125,6 @@ proc assora::mirror::geometry {device w l units ratio {dummies 1}} {
                 lappend shapes [list metal2 [expr {$xc - 130}] 0 [expr {$xc + 130}] [expr {$w + 1000}] OUT]
             }
         }
-    }
-
-    # dummy ties along the bottom in li
-    if {$dummies > 0} {
-        set top [expr {-190 - $drop}]
-        lappend shapes [list li [assora::mosrow::column_x $row 0] $tie \
-            [expr {[assora::mosrow::column_x $row $first] + 170}] $top $left_net]
-        lappend shapes [list li [assora::mosrow::column_x $row [expr {$last + 1}]] $tie \
-            [expr {[assora::mosrow::column_x $row $gates] + 170}] $top $right_net]
     }
 
     # source bar in metal1, output bar in metal2

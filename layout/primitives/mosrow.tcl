@@ -147,29 +147,27 @@ proc assora::mosrow::gate_net {g k} {
     return G
 }
 
-# every drawn rectangle as {layer x1 y1 x2 y2 net}, in painting order
-# Nets are D, G, S, B for the body (the substrate of a plain nfet row) and NW for the deep n-well ring.
-proc assora::mosrow::shapes {g} {
+# the device layers of a row as {layer x1 y1 x2 y2 net}: diffusion, well, gates and
+# dummy pads, and the contacted li columns, with a net given per column and per gate
+proc assora::mosrow::device_shapes {g column_nets gate_nets} {
     variable layers
     lassign [dict get $layers [dict get $g device]] gatelayer difflayer contact well
     set w [dict get $g w]
     set l [dict get $g l]
-    set fingers [dict get $g fingers]
     set dummies [dict get $g dummies]
     set gates [dict get $g gates]
     lassign [dict get $g diff] dx1 dy1 dx2 dy2
-    set lift [dict get $g lift]
     set drop [dict get $g drop]
     set tie [expr {-360 - $drop}]
     set first $dummies
-    set last [expr {$first + $fingers - 1}]
+    set last [expr {$first + [dict get $g fingers] - 1}]
     set shapes {}
 
     # diffusion, one piece per column, and well
     for {set k 0} {$k <= $gates} {incr k} {
         set x1 [expr {$k == 0 ? $dx1 : [gate_x $g [expr {$k - 1}]] + $l}]
         set x2 [expr {$k == $gates ? $dx2 : [gate_x $g $k]}]
-        lappend shapes [list $difflayer $x1 $dy1 $x2 $dy2 [column_net $g $k]]
+        lappend shapes [list $difflayer $x1 $dy1 $x2 $dy2 [lindex $column_nets $k]]
     }
     if {$well} {
         lappend shapes [list nwell [expr {$dx1 - 180}] [expr {$dy1 - 180}] [expr {$dx2 + 180}] [expr {$dy2 + 180}] B]
@@ -178,7 +176,7 @@ proc assora::mosrow::shapes {g} {
     # gates, with the active ones reaching up to the strap
     for {set k 0} {$k < $gates} {incr k} {
         set x [gate_x $g $k]
-        set net [gate_net $g $k]
+        set net [lindex $gate_nets $k]
         lappend shapes [list poly $x -130 [expr {$x + $l}] 0 $net]
         lappend shapes [list $gatelayer $x 0 [expr {$x + $l}] $w $net]
         if {$k >= $first && $k <= $last} {
@@ -197,8 +195,53 @@ proc assora::mosrow::shapes {g} {
         if {$k2 < $k1} continue
         set px1 [expr {[gate_x $g $k1] + $l / 2 - $half}]
         set px2 [expr {[gate_x $g $k2] + $l / 2 + $half}]
-        lappend shapes [list poly $px1 [expr {-440 - $drop}] $px2 -110 [gate_net $g $k1]]
+        lappend shapes [list poly $px1 [expr {-440 - $drop}] $px2 -110 [lindex $gate_nets $k1]]
     }
+
+    # contacted columns; a dummy's column reaches down to the tie in li
+    for {set k 0} {$k <= $gates} {incr k} {
+        set x [column_x $g $k]
+        set net [lindex $column_nets $k]
+        lappend shapes [list $contact $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
+        if {$k < $first || $k > $last + 1} {
+            lappend shapes [list li $x $tie [expr {$x + 170}] [expr {$w + 20}] $net]
+            continue
+        }
+        set bottom [expr {($k == $first || $k == $last + 1) && $dummies > 0 ? $tie : -20}]
+        lappend shapes [list li $x $bottom [expr {$x + 170}] [expr {$w + 20}] $net]
+        lappend shapes [list viali $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
+    }
+
+    # dummy ties along the bottom in li
+    if {$dummies > 0} {
+        set top [expr {-190 - $drop}]
+        lappend shapes [list li [column_x $g 0] $tie [expr {[column_x $g $first] + 170}] $top [lindex $column_nets 0]]
+        lappend shapes [list li [column_x $g [expr {$last + 1}]] $tie [expr {[column_x $g $gates] + 170}] $top \
+            [lindex $column_nets end]]
+    }
+    return $shapes
+}
+
+# every drawn rectangle as {layer x1 y1 x2 y2 net}
+# Nets are D, G, S, B for the body (the substrate of a plain nfet row) and NW for the deep n-well ring.
+proc assora::mosrow::shapes {g} {
+    set w [dict get $g w]
+    set l [dict get $g l]
+    set gates [dict get $g gates]
+    set lift [dict get $g lift]
+    set first [dict get $g dummies]
+    set last [expr {$first + [dict get $g fingers] - 1}]
+
+    # device layers
+    set column_nets {}
+    for {set k 0} {$k <= $gates} {incr k} {
+        lappend column_nets [column_net $g $k]
+    }
+    set gate_nets {}
+    for {set k 0} {$k < $gates} {incr k} {
+        lappend gate_nets [gate_net $g $k]
+    }
+    set shapes [device_shapes $g $column_nets $gate_nets]
 
     # gate strap: poly bar, contact, li and metal1
     set bx1 [expr {[gate_x $g $first] - 60}]
@@ -212,35 +255,17 @@ proc assora::mosrow::shapes {g} {
     lappend shapes [list viali [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 G]
     lappend shapes [list metal1 $mx1 [expr {$cy1 - 30}] $mx2 [expr {$cy2 + 30}] G]
 
-    # source and drain columns
-    for {set k 0} {$k <= $gates} {incr k} {
+    # source columns down to the source bar, drain columns up to the drain bar
+    for {set k $first} {$k <= $last + 1} {incr k} {
         set x [column_x $g $k]
-        set role [column_role $g $k]
-        set net [column_net $g $k]
         set xc [expr {$x + 85}]
-        lappend shapes [list $contact $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
-        if {[string match tie_* $role]} {
-            lappend shapes [list li $x $tie [expr {$x + 170}] [expr {$w + 20}] $net]
-            continue
-        }
-        set bottom [expr {($k == $first || $k == $last + 1) && $dummies > 0 ? $tie : -20}]
-        lappend shapes [list li $x $bottom [expr {$x + 170}] [expr {$w + 20}] $net]
-        lappend shapes [list viali $x 60 [expr {$x + 170}] [expr {$w - 60}] $net]
-        if {$role eq "source"} {
+        if {[column_role $g $k] eq "source"} {
             lappend shapes [list metal1 [expr {$x - 30}] -650 [expr {$x + 200}] $w S]
         } else {
             lappend shapes [list metal1 [expr {$xc - 130}] 0 [expr {$xc + 130}] $w D]
             lappend shapes [list via1 [expr {$xc - 130}] 30 [expr {$xc + 130}] [expr {$w - 30}] D]
             lappend shapes [list metal2 [expr {$xc - 130}] 0 [expr {$xc + 130}] [expr {$w + 1000}] D]
         }
-    }
-
-    # dummy ties along the bottom in li
-    if {$dummies > 0} {
-        set top [expr {-190 - $drop}]
-        lappend shapes [list li [column_x $g 0] $tie [expr {[column_x $g $first] + 170}] $top [column_net $g 0]]
-        lappend shapes [list li [column_x $g [expr {$last + 1}]] $tie [expr {[column_x $g $gates] + 170}] $top \
-            [column_net $g $gates]]
     }
 
     # source bar in metal1, drain bar in metal2
