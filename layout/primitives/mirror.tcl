@@ -80,13 +80,9 @@ proc assora::mirror::geometry {device w l units ratio {dummies 1}} {
     set shapes [assora::mosrow::device_shapes $row $nets $gate_nets]
 
     # gate strap, its metal1 widened over the diode columns at the row ends
-    set bx1 [expr {[assora::mosrow::gate_x $row $first] - 60}]
-    set bx2 [expr {[assora::mosrow::gate_x $row $last] + $l + 60}]
     set cy1 [expr {$w + 220 + $lift}]
     set cy2 [expr {$w + 390 + $lift}]
-    set extra [assora::ongrid [expr {max(10, (370 - ($bx2 - $bx1)) / 2)}]]
-    set mx1 [expr {$bx1 - $extra}]
-    set mx2 [expr {$bx2 + $extra}]
+    lassign [dict get $row gate_x] mx1 mx2
     set sources {}
     set diodes {}
     set outputs {}
@@ -102,11 +98,7 @@ proc assora::mirror::geometry {device w l units ratio {dummies 1}} {
         set mx1 [expr {min($mx1, $xc - 130)}]
         set mx2 [expr {max($mx2, $xc + 130)}]
     }
-    lappend shapes [list poly $bx1 [expr {$w + 140}] $bx2 [expr {$cy2 + 80}] IN]
-    lappend shapes [list pc [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 IN]
-    lappend shapes [list li [expr {$bx1 - 30}] $cy1 [expr {$bx2 + 30}] $cy2 IN]
-    lappend shapes [list viali [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 IN]
-    lappend shapes [list metal1 $mx1 [expr {$cy1 - 30}] $mx2 [expr {$cy2 + 30}] IN]
+    lappend shapes {*}[assora::mosrow::strap_shapes $row IN $mx1 $mx2]
 
     # source columns down, diode drains up in metal1 to the gate strap, output drains to metal2
     for {set k $first} {$k <= $last + 1} {incr k} {

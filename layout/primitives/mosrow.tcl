@@ -222,6 +222,25 @@ proc assora::mosrow::device_shapes {g column_nets gate_nets} {
     return $shapes
 }
 
+# the gate strap as shapes: poly bar, contact, li, and metal1 from mx1 to mx2
+proc assora::mosrow::strap_shapes {g net mx1 mx2} {
+    set w [dict get $g w]
+    set l [dict get $g l]
+    set lift [dict get $g lift]
+    set first [dict get $g dummies]
+    set last [expr {$first + [dict get $g fingers] - 1}]
+    set bx1 [expr {[gate_x $g $first] - 60}]
+    set bx2 [expr {[gate_x $g $last] + $l + 60}]
+    set cy1 [expr {$w + 220 + $lift}]
+    set cy2 [expr {$w + 390 + $lift}]
+    return [list \
+        [list poly $bx1 [expr {$w + 140}] $bx2 [expr {$cy2 + 80}] $net] \
+        [list pc [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 $net] \
+        [list li [expr {$bx1 - 30}] $cy1 [expr {$bx2 + 30}] $cy2 $net] \
+        [list viali [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 $net] \
+        [list metal1 $mx1 [expr {$cy1 - 30}] $mx2 [expr {$cy2 + 30}] $net]]
+}
+
 # every drawn rectangle as {layer x1 y1 x2 y2 net}
 # Nets are D, G, S, B for the body (the substrate of a plain nfet row) and NW for the deep n-well ring.
 proc assora::mosrow::shapes {g} {
@@ -243,17 +262,8 @@ proc assora::mosrow::shapes {g} {
     }
     set shapes [device_shapes $g $column_nets $gate_nets]
 
-    # gate strap: poly bar, contact, li and metal1
-    set bx1 [expr {[gate_x $g $first] - 60}]
-    set bx2 [expr {[gate_x $g $last] + $l + 60}]
-    set cy1 [expr {$w + 220 + $lift}]
-    set cy2 [expr {$w + 390 + $lift}]
-    lassign [dict get $g gate_x] mx1 mx2
-    lappend shapes [list poly $bx1 [expr {$w + 140}] $bx2 [expr {$cy2 + 80}] G]
-    lappend shapes [list pc [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 G]
-    lappend shapes [list li [expr {$bx1 - 30}] $cy1 [expr {$bx2 + 30}] $cy2 G]
-    lappend shapes [list viali [expr {$bx1 + 50}] $cy1 [expr {$bx2 - 50}] $cy2 G]
-    lappend shapes [list metal1 $mx1 [expr {$cy1 - 30}] $mx2 [expr {$cy2 + 30}] G]
+    # gate strap
+    lappend shapes {*}[strap_shapes $g G {*}[dict get $g gate_x]]
 
     # source columns down to the source bar, drain columns up to the drain bar
     for {set k $first} {$k <= $last + 1} {incr k} {
