@@ -45,10 +45,24 @@ proc spice::kit_init {} {
     return $init
 }
 
+# write the kit's init with one model thread
+#
+# ngspice-45 evaluates BSIM4 on two threads unless told otherwise, and
+# parallel runs then share the cores unevenly.
+proc spice::write_init {folder} {
+    set in [open [kit_init]]
+    set text [read $in]
+    close $in
+    set out [open [file join $folder .spiceinit] w]
+    puts -nonewline $out $text
+    puts $out "set num_threads=1"
+    close $out
+}
+
 # run one deck in its own folder
 proc spice::run {folder name deck} {
     file mkdir $folder
-    file copy -force [kit_init] [file join $folder .spiceinit]
+    write_init $folder
     set path [file join $folder $name.sp]
     set out [open $path w]
     puts $out $deck

@@ -58,6 +58,13 @@ test spice_run_divider {
 test_error spice_run_model_abort {
     spice::run $work abort [read_case spice_abort.sp]
 } {*not positive*}
+test spice_run_init_one_thread {
+    spice::run $work divider [read_case spice_divider.sp]
+    set in [open [file join $work .spiceinit]]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    list [expr {"set ngbehavior=hsa" in $lines}] [expr {"set ng_nomodcheck" in $lines}] [lindex $lines end]
+} {1 1 {set num_threads=1}}
 test_error spice_run_no_ngspice {
     set path $env(PATH)
     set env(PATH) [file normalize $work]

@@ -1,0 +1,286 @@
+# RF testbench of the band amplifier
+namespace eval rfbench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # Reference currents that stand in for the reference cell: pin, amperes,
+    # and whether the bench pushes the current into the pin or pulls it out.
+    variable pins {
+        ICG 54e-6 in
+        IG2 48e-6 in
+        IBS 12e-6 in
+        I3R 17.5e-6 in
+        IP1 45e-6 out
+        ISF 47e-6 out
+    }
+
+    variable bands {00 01 10 11}
+    variable binding {00 01 10}
+    variable kick_amps 100e-6
+    variable kick_at 2e-9
+
+    # nodes inside the cell, as the schematic netlist names them
+    variable node_a xdut.xamp.a
+}
+
+source [file join $rfbench::root lib spice.tcl]
+source [file join $rfbench::root lib rf.tcl]
+source [file join $rfbench::root trim search.tcl]
+
+# corner settings from signoff's environment
+proc rfbench::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "rf: $name is not set"
+    }
+    return $env($name)
+}
+
+# reference current of the servo at one bias code
+proc rfbench::i3r {bias} {
+    variable pins
+    return [expr {[dict get [pin_table] I3R] * [trim::ratio $bias]}]
+}
+
+proc rfbench::pin_table {} {
+    variable pins
+    set table [dict create]
+    foreach {pin amps direction} $pins {
+        dict set table $pin $amps
+    }
+    return $table
+}
+
+# logic level of one bit of a code
+proc rfbench::level {code bit vdd} {
+    return [expr {[string index $code $bit] eq "1" ? $vdd : 0}]
+}
+
+# two-bit gain code from 0..3
+proc rfbench::gain_bits {gain} {
+    return [format %d%d [expr {($gain >> 1) & 1}] [expr {$gain & 1}]]
+}
+
+# cell, supplies, codes and reference currents
+#
+# ports: nodes (source and load of 50 ohm), sp (.sp ports) or open
+# (no termination at all, for the kick with open ports).
+proc rfbench::testbench {corner bias gain band ports} {
+    variable pins
+    variable node_a
+    dict with corner {}
+    set bits [gain_bits $gain]
+    set lines [list "* rf testbench $ports" ".include $header" ".temp $temp" ".include $netlist"]
+    lappend lines "xdut rfin band1 band0 gain1 gain0 icg ig2 ibs i3r ip1 isf rfout vdd 0 bandamp"
+    lappend lines "vdd vdd 0 $vdd"
+    lappend lines "vband1 band1 0 [level $band 0 $vdd]" "vband0 band0 0 [level $band 1 $vdd]"
+    lappend lines "vgain1 gain1 0 [level $bits 0 $vdd]" "vgain0 gain0 0 [level $bits 1 $vdd]"
+
+    # reference currents
+    foreach {pin amps direction} $pins {
+        set name [string tolower $pin]
+        if {$pin eq "I3R"} {
+            set amps [i3r $bias]
+        }
+        if {$direction eq "in"} {
+            lappend lines [format "i%s vdd %s %.6g" $name $name $amps]
+        } else {
+            lappend lines [format "i%s %s 0 %.6g" $name $name $amps]
+        }
+    }
+
+    # ports; the source resistor sits at 290 K for the noise figure
+    set dtemp [format %.2f [expr {290.0 - 273.15 - $temp}]]
+    switch -- $ports {
+        nodes {
+            lappend lines "vs src 0 dc 0 ac 1" "rs src p1 50 dtemp=$dtemp" "cin p1 rfin 100p" \
+                "cout rfout p2 100p" "rl p2 0 50 noisy=0" "iprobe 0 $node_a dc 0 ac 0"
+        }
+        sp {
+            lappend lines "vp1 p1 0 dc 0 ac 1 portnum 1 z0 50" "cin p1 rfin 100p" \
+                "cout rfout p2 100p" "vp2 p2 0 dc 0 ac 0 portnum 2 z0 50"
+        }
+        open {}
+        default {
+            error "rf: unknown port set '$ports'"
+        }
+    }
+    return $lines
+}
+
+# magnitude of a complex column, times a scale
+proc rfbench::magnitudes {table vector scale} {
+    set re [rf::column $table $vector.re]
+    set im [rf::column $table $vector.im]
+    return [lmap x $re y $im {expr {$scale * hypot($x, $y)}}]
+}
+
+# corner dict from signoff's environment
+proc rfbench::corner_from_env {} {
+    return [dict create name [setting SIGNOFF_CORNER] vdd [setting SIGNOFF_VDD] \
+        temp [setting SIGNOFF_TEMP] header [setting SIGNOFF_HEADER] netlist [setting SIGNOFF_NETLIST]]
+}
+
+# band switch inside a control block
+proc rfbench::set_band {band vdd} {
+    return [list "alter vband1 dc = [level $band 0 $vdd]" "alter vband0 dc = [level $band 1 $vdd]"]
+}
+
+# run one deck and return its output
+proc rfbench::simulate {work name lines} {
+    puts "rf: running $name"
+    flush stdout
+    return [spice::run $work $name [join [concat $lines {.end}] \n]]
+}
+
+# centre, |Z_A| and S21 of the binding bands at one pair of codes
+#
+# One call is one .ac run of the trim search: a single ngspice run that
+# sweeps S21 from the port and then Z_A from a probe at node A, band by band.
+proc rfbench::evaluate {corner work bias gain} {
+    variable binding
+    variable node_a
+    set vdd [dict get $corner vdd]
+    set name [format "trim_b%02d_g%d" $bias $gain]
+    set lines [testbench $corner $bias $gain 00 nodes]
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" "op"
+    foreach band $binding {
+        lappend lines {*}[set_band $band $vdd]
+        lappend lines "alter @vs\[acmag\] = 1" "alter @iprobe\[acmag\] = 0" "ac dec 1000 0.5e9 3.5e9" \
+            "wrdata ${name}_s_$band.txt v(p2)" "destroy all"
+        lappend lines "alter @vs\[acmag\] = 0" "alter @iprobe\[acmag\] = 1" "ac dec 1000 0.5e9 3.5e9" \
+            "wrdata ${name}_z_$band.txt v($node_a)" "destroy all"
+    }
+    lappend lines .endc
+    simulate $work $name $lines
+
+    # read back
+    set fc [dict create]
+    set za [dict create]
+    foreach band $binding {
+        set table [rf::read_table [file join $work ${name}_s_$band.txt]]
+        set freqs [rf::column $table frequency]
+        set gains [magnitudes $table v(p2) 2.0]
+        set peak [rf::centre $freqs $gains 0.5e9 3.5e9]
+        dict set fc $band [dict get $peak f]
+        set table [rf::read_table [file join $work ${name}_z_$band.txt]]
+        set impedance [magnitudes $table v($node_a) 1.0]
+        dict set za $band [rf::at [rf::column $table frequency] $impedance [dict get $peak f]]
+    }
+    return [dict create fc $fc za $za]
+}
+
+# kick ratio of every band at one pair of codes, ports terminated or open
+proc rfbench::kicks {corner work bias gain ports} {
+    variable bands
+    variable node_a
+    variable kick_amps
+    variable kick_at
+    set vdd [dict get $corner vdd]
+    set name [format "kick_%s_b%02d_g%d" $ports $bias $gain]
+    set lines [testbench $corner $bias $gain 00 $ports]
+    lappend lines [format "ikick 0 %s dc 0 pulse(0 %g %g 20p 20p 1n 1)" $node_a $kick_amps $kick_at]
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    foreach band $bands {
+        lappend lines {*}[set_band $band $vdd] "tran 10p 45n" "wrdata ${name}_$band.txt v($node_a)" "destroy all"
+    }
+    lappend lines .endc
+    simulate $work $name $lines
+    set ratios [dict create]
+    foreach band $bands {
+        set table [rf::read_table [file join $work ${name}_$band.txt]]
+        dict set ratios $band [rf::kick_ratio [rf::column $table time] [rf::column $table v($node_a)] $kick_at]
+    }
+    return $ratios
+}
+
+# S-parameters of every band at one pair of codes
+proc rfbench::sparameters {corner work bias gain} {
+    variable bands
+    set vdd [dict get $corner vdd]
+    set name [format "sp_b%02d_g%d" $bias $gain]
+    set lines [testbench $corner $bias $gain 00 sp]
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    foreach band $bands {
+        lappend lines {*}[set_band $band $vdd] "sp dec 1000 0.1e9 10e9" \
+            "wrdata ${name}_$band.txt s_1_1 s_2_1 s_2_2" "destroy all"
+    }
+    lappend lines .endc
+    simulate $work $name $lines
+    set result [dict create]
+    foreach band $bands {
+        set table [rf::read_table [file join $work ${name}_$band.txt]]
+        set freqs [rf::column $table frequency]
+        set s21 [magnitudes $table s_2_1 1.0]
+        set peak [rf::centre $freqs $s21 0.5e9 3.5e9]
+        set fc [dict get $peak f]
+        set entry [dict create fc $fc edge [dict get $peak edge]]
+        foreach {key vector} {s11 s_1_1 s21 s_2_1 s22 s_2_2} {
+            set magnitude [magnitudes $table $vector 1.0]
+            dict set entry $key [expr {20 * log10([rf::at $freqs $magnitude $fc])}]
+            dict set entry ${key}_trace $magnitude
+        }
+        dict set entry freqs $freqs
+        lappend result $band $entry
+    }
+    return $result
+}
+
+# largest |S11| or |S22| in dB from 0.1 GHz to 10 GHz over the bands
+proc rfbench::gamma {sp} {
+    set values {}
+    dict for {band entry} $sp {
+        foreach key {s11_trace s22_trace} {
+            foreach magnitude [dict get $entry $key] {
+                lappend values [expr {20 * log10($magnitude)}]
+            }
+        }
+    }
+    return [rf::gamma_peak $values]
+}
+
+# supply current, S21 from node voltages, |Z_A| and noise at the centres
+#
+# centres: band -> centre frequency from .sp. The .ac sweep from the source
+# gives S21 as 2 V(p2) / V(src) across the 50 ohm load.
+proc rfbench::at_centres {corner work bias gain centres} {
+    variable bands
+    variable node_a
+    set vdd [dict get $corner vdd]
+    set name [format "nodes_b%02d_g%d" $bias $gain]
+    set lines [testbench $corner $bias $gain 00 nodes]
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    foreach band $bands {
+        set fc [dict get $centres $band]
+        set lo [expr {$fc * 0.98}]
+        set hi [expr {$fc * 1.02}]
+        lappend lines {*}[set_band $band $vdd] "op" "echo \"idd_$band = \$&i(vdd)\"" "destroy all"
+        lappend lines "alter @vs\[acmag\] = 1" "alter @iprobe\[acmag\] = 0" "ac lin 41 $lo $hi" \
+            "wrdata ${name}_s_$band.txt v(p2)" "destroy all"
+        lappend lines "alter @vs\[acmag\] = 0" "alter @iprobe\[acmag\] = 1" "ac lin 41 $lo $hi" \
+            "wrdata ${name}_z_$band.txt v($node_a)" "destroy all"
+        lappend lines "alter @vs\[acmag\] = 1" "alter @iprobe\[acmag\] = 0" \
+            "noise v(p2) vs lin 3 $lo $hi 1" "setplot noise1" "wrdata ${name}_n_$band.txt all" "destroy all"
+    }
+    lappend lines .endc
+    set output [simulate $work $name $lines]
+    set figures [spice::figures $output]
+
+    set result [dict create]
+    foreach band $bands {
+        set fc [dict get $centres $band]
+        # ngspice gives the current into the source's positive node
+        set idd [expr {-[spice::figure $figures idd_$band]}]
+        set table [rf::read_table [file join $work ${name}_s_$band.txt]]
+        set freqs [rf::column $table frequency]
+        set v2 [rf::column $table v(p2).re]
+        set w2 [rf::column $table v(p2).im]
+        set s21 [rf::s21_from_nodes [rf::at $freqs $v2 $fc] [rf::at $freqs $w2 $fc] 1.0]
+        set table [rf::read_table [file join $work ${name}_z_$band.txt]]
+        set za [rf::at [rf::column $table frequency] [magnitudes $table v($node_a) 1.0] $fc]
+        set table [rf::read_table [file join $work ${name}_n_$band.txt]]
+        set nf [rf::noise_figure $table rs "" $fc]
+        set shares [rf::noise_shares $table rs "" $fc]
+        dict set result $band [dict create idd $idd s21 $s21 za $za nf $nf shares $shares]
+    }
+    return $result
+}
