@@ -496,3 +496,66 @@ proc rf::worst_abs {values} {
     }
     return $worst
 }
+
+# amplitude of the component at f over the whole periods that end the trace
+#
+# The samples need not be equally spaced, so the projection onto sine and
+# cosine is integrated by the trapezoid rule between the samples.
+proc rf::fundamental {times values f periods} {
+    set times [numbers $times time]
+    set values [numbers $values value]
+    paired $times $values "time and value"
+    set f [number $f frequency]
+    rising $times time 1
+    if {$f <= 0 || $periods < 1} {
+        error "rf: frequency and periods must be positive"
+    }
+    set stop [lindex $times end]
+    set start [expr {$stop - $periods / $f}]
+    if {[llength $times] < 2 || [lindex $times 0] > $start} {
+        error "rf: the trace is shorter than $periods periods"
+    }
+    set pi 3.141592653589793
+    set re 0.0
+    set im 0.0
+    set count 0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $start} {
+            continue
+        }
+        # clip the first interval at the window's start
+        if {$t0 < $start} {
+            set v0 [expr {$v0 + ($v1 - $v0) * ($start - $t0) / ($t1 - $t0)}]
+            set t0 $start
+        }
+        set dt [expr {$t1 - $t0}]
+        set re [expr {$re + 0.5 * $dt * ($v0 * cos(2 * $pi * $f * $t0) + $v1 * cos(2 * $pi * $f * $t1))}]
+        set im [expr {$im + 0.5 * $dt * ($v0 * sin(2 * $pi * $f * $t0) + $v1 * sin(2 * $pi * $f * $t1))}]
+        incr count
+    }
+    if {$count < 8 * $periods} {
+        error "rf: fewer than 8 samples a period in the window"
+    }
+    return [expr {2.0 * hypot($re, $im) * $f / $periods}]
+}
+
+# input power in dBm where the gain has fallen 1 dB below its first value
+#
+# The powers must rise and the first point must be small-signal. The
+# crossing is interpolated linearly between the two points around it.
+proc rf::p1db {powers gains} {
+    set powers [filled $powers "input power"]
+    set gains [numbers $gains gain]
+    paired $powers $gains "power and gain"
+    rising $powers "input power" 1
+    set target [expr {[lindex $gains 0] - 1.0}]
+    set previous ""
+    foreach p $powers g $gains {
+        if {$previous ne "" && $g <= $target} {
+            lassign $previous p0 g0
+            return [expr {$p0 + ($p - $p0) * ($g0 - $target) / ($g0 - $g)}]
+        }
+        set previous [list $p $g]
+    }
+    error "rf: the gain never falls 1 dB below its first value"
+}

@@ -373,3 +373,33 @@ test rf_worst_positive_last { rf::worst_abs {-3 2 7.5} } 7.5
 test rf_worst_small_negative { rf::worst_abs {-3 2} } -3.0
 test_error rf_worst_empty { rf::worst_abs {} } {rf: no values given}
 test_error rf_worst_garbled { rf::worst_abs {1 -} } {rf: values is not a number: '-'}
+
+# fundamental of a sampled sine against its known amplitude
+proc sampled {amplitude f count step {offset 0.0} {second 0.0}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $step}]
+        lappend times $t
+        lappend values [expr {$offset + $amplitude * sin(2 * 3.141592653589793 * $f * $t + 0.3) + $second * sin(4 * 3.141592653589793 * $f * $t)}]
+    }
+    return [list $times $values]
+}
+test rf_fundamental_sine { expr {abs([rf::fundamental {*}[sampled 0.25 1.5e9 2000 10e-12] 1.5e9 10] - 0.25) < 1e-3} }
+test rf_fundamental_offset_harmonic {
+    expr {abs([rf::fundamental {*}[sampled 0.1 1e9 3000 10e-12 0.7 0.05] 1e9 20] - 0.1) < 1e-3}
+}
+test_error rf_fundamental_short { rf::fundamental {*}[sampled 0.1 1e9 100 10e-12] 1e9 10 } "*shorter than 10 periods*"
+test_error rf_fundamental_sparse { rf::fundamental {*}[sampled 0.1 1e9 40 0.2e-9] 1e9 5 } "*fewer than 8 samples*"
+test_error rf_fundamental_garbled {
+    lassign [sampled 0.1 1e9 2000 10e-12] times values
+    rf::fundamental $times [lreplace $values 10 10 inf] 1e9 5
+} "*not a number*"
+
+# 1 dB compression against hand values
+test rf_p1db_between { rf::p1db {-30 -20 -10 0} {15 15 14.5 13.5} } -5.0
+test rf_p1db_early { rf::p1db {-30 -20 -10} {15 13.8 12} } [expr {-30 + 10 * 1.0 / 1.2}]
+test rf_p1db_just_past { expr {abs([rf::p1db {-30 -20} {15 13.999}] - (-30 + 10 / 1.001)) < 1e-9} }
+test_error rf_p1db_never { rf::p1db {-30 -20 -10} {15 14.5 14.01} } "*never falls*"
+test_error rf_p1db_order { rf::p1db {-20 -30 -10} {15 14 13} } "*does not rise*"
+test_error rf_p1db_garbled { rf::p1db {-30 -20} {15 x} } "*not a number*"

@@ -24,34 +24,34 @@ C {lab_pin.sym} 120 -30 0 0 {name=l9 sig_type=std_logic lab=B}
 C {lab_pin.sym} 120 30 0 0 {name=l10 sig_type=std_logic lab=L0}
 C {lab_pin.sym} 80 0 0 0 {name=l11 sig_type=std_logic lab=G0}
 C {lab_pin.sym} 120 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 150 0 0 {name=R0 L=26.32 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 150 0 0 {name=R0 L=28.03 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 120 0 0 {name=l13 sig_type=std_logic lab=L0}
 C {lab_pin.sym} 120 180 0 0 {name=l14 sig_type=std_logic lab=C}
 C {lab_pin.sym} 100 150 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=12 nf=12 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=14 nf=14 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l16 sig_type=std_logic lab=B}
 C {lab_pin.sym} 320 30 0 0 {name=l17 sig_type=std_logic lab=L1}
 C {lab_pin.sym} 280 0 0 0 {name=l18 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 320 0 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 150 0 0 {name=R1 L=7.97 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 150 0 0 {name=R1 L=7.25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 120 0 0 {name=l20 sig_type=std_logic lab=L1}
 C {lab_pin.sym} 320 180 0 0 {name=l21 sig_type=std_logic lab=C}
 C {lab_pin.sym} 300 150 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M2 L=0.15 W=20 nf=20 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M2 L=0.15 W=22 nf=22 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l23 sig_type=std_logic lab=B}
 C {lab_pin.sym} 520 30 0 0 {name=l24 sig_type=std_logic lab=L2}
 C {lab_pin.sym} 480 0 0 0 {name=l25 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 520 0 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 150 0 0 {name=R2 L=4.71 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 150 0 0 {name=R2 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 120 0 0 {name=l27 sig_type=std_logic lab=L2}
 C {lab_pin.sym} 520 180 0 0 {name=l28 sig_type=std_logic lab=C}
 C {lab_pin.sym} 500 150 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M3 L=0.15 W=38 nf=38 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M3 L=0.15 W=46 nf=46 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l30 sig_type=std_logic lab=B}
 C {lab_pin.sym} 720 30 0 0 {name=l31 sig_type=std_logic lab=L3}
 C {lab_pin.sym} 680 0 0 0 {name=l32 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 720 0 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 150 0 0 {name=R3 L=1.86 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 150 0 0 {name=R3 L=1.41 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 120 0 0 {name=l34 sig_type=std_logic lab=L3}
 C {lab_pin.sym} 720 180 0 0 {name=l35 sig_type=std_logic lab=C}
 C {lab_pin.sym} 700 150 0 0 {name=l36 sig_type=std_logic lab=VSS}

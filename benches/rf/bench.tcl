@@ -6,11 +6,11 @@ namespace eval rfbench {
     # and whether the bench pushes the current into the pin or pulls it out.
     variable pins {
         ICG 54e-6 in
-        IG2 48e-6 in
+        IG2 23e-6 in
         IBS 12e-6 in
-        I3R 17.5e-6 in
-        IP1 45e-6 out
-        ISF 47e-6 out
+        I3R 17.7e-6 in
+        IP1 40e-6 out
+        ISF 21e-6 out
     }
 
     variable bands {00 01 10 11}
@@ -188,7 +188,9 @@ proc rfbench::kicks {corner work bias gain ports} {
     set ratios [dict create]
     foreach band $bands {
         set table [rf::read_table [file join $work ${name}_$band.txt]]
-        dict set ratios $band [rf::kick_ratio [rf::column $table time] [rf::column $table v($node_a)] $kick_at]
+        # time the windows from the end of the 1 ns pulse
+        set after [expr {$kick_at + 1e-9}]
+        dict set ratios $band [rf::kick_ratio [rf::column $table time] [rf::column $table v($node_a)] $after]
     }
     return $ratios
 }
@@ -283,4 +285,38 @@ proc rfbench::at_centres {corner work bias gain centres} {
         dict set result $band [dict create idd $idd s21 $s21 za $za nf $nf shares $shares]
     }
     return $result
+}
+
+# input 1 dB compression of one band at its centre
+#
+# A sine of rising EMF drives the 50 ohm source. The gain is 2 V2 / Vs from
+# the fundamental of the load voltage over the last 20 periods of 60 ns, and
+# the available input power is Vs^2 / 400 ohm.
+proc rfbench::compression {corner work bias gain band fc} {
+    set vdd [dict get $corner vdd]
+    set name [format "p1db_b%02d_g%d_%s" $bias $gain $band]
+    set powers {}
+    for {set dbm -54} {$dbm <= -15} {incr dbm 3} {
+        lappend powers $dbm
+    }
+    set lines [testbench $corner $bias $gain $band nodes]
+    set index [lsearch -regexp $lines {^vs }]
+    set lines [lreplace $lines $index $index [format "vs src 0 dc 0 sin(0 1m %.6g)" $fc]]
+    set step [expr {1.0 / ($fc * 80)}]
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    foreach dbm $powers {
+        set amplitude [expr {sqrt(400e-3 * pow(10, $dbm / 10.0))}]
+        lappend lines [format "alter @vs\[sin\] = \[ 0 %.6g %.6g \]" $amplitude $fc] \
+            [format "tran %.4g 60n 0 %.4g" $step $step] "wrdata ${name}_$dbm.txt v(p2)" "destroy all"
+    }
+    lappend lines .endc
+    simulate $work $name $lines
+    set gains {}
+    foreach dbm $powers {
+        set amplitude [expr {sqrt(400e-3 * pow(10, $dbm / 10.0))}]
+        set table [rf::read_table [file join $work ${name}_$dbm.txt]]
+        set v2 [rf::fundamental [rf::column $table time] [rf::column $table v(p2)] $fc 20]
+        lappend gains [expr {20 * log10(2 * $v2 / $amplitude)}]
+    }
+    return [dict create powers $powers gains $gains p1db [rf::p1db $powers $gains]]
 }

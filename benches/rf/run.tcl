@@ -85,3 +85,10 @@ puts [format "idd_max = %.4f" [expr {1e3 * [tcl::mathfunc::max {*}$idd]}]]
 puts [format "idd_spread = %.4f" [rf::spread_pct $idd]]
 puts [format "gamma_peak = %.3f" [rfbench::gamma $sp]]
 puts [format "kick_ratio = %.4g" $kick]
+
+# input P1dB of band 01
+set compression [rfbench::compression $corner $work $bias $gain 01 [dict get $centres 01]]
+foreach dbm [dict get $compression powers] gain_db [dict get $compression gains] {
+    puts [format "rf: band 01 at %d dBm in: gain %.2f dB" $dbm $gain_db]
+}
+puts [format "ip1db_01 = %.2f" [dict get $compression p1db]]

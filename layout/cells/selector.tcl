@@ -1,6 +1,6 @@
 # Band selector
 # legs in nm of model length for codes 00, 01, 10 and 11
-set legs {26320 7970 4710 1860}
+set legs {28030 7250 4060 1410}
 set fingers [assora::resarray::size_switches $legs 0.05]
 set side [assora::resarray::choose_side $legs $fingers {0 1 2}]
 

@@ -1,6 +1,6 @@
 # Assora
 
-Assora is a layout-primitive library for Magic, written in Tcl, and a band-selectable active-inductor amplifier for the SKY130 1.8 V devices that is built from it. The amplifier has no spiral inductor: a common-gate input stage drives a gyrator load whose feedback resistor is picked by a 2-bit band code through a 4:1 switch selector, a source follower buffers the output, and a trimmable current reference biases the block.
+Assora is a layout-primitive library for Magic, written in Tcl, and a band-selectable active-inductor amplifier for the SKY130 1.8 V devices that is built from it. The amplifier has no spiral inductor. A common-gate input stage drives a gyrator load whose feedback resistor is picked by a 2-bit band code through a 4:1 switch selector, a loss-trim array sets the gain at node A, a flipped voltage follower buffers the output, and a trimmable current reference biases the block.
 
 The primitives draw with Magic's own paint, box and label commands from the sky130 rule values. Each one also returns an estimate of its parasitics before extraction, so that a cell can be sized before it is drawn.
 
@@ -13,7 +13,9 @@ The primitives draw with Magic's own paint, box and label commands from the sky1
 | selector (4:1 Rf band selector) | layout/cells/selector.tcl, xschem/selector.sch | signed off in drc, lvs and pex, characterised in doc/selector.md |
 | guard-ring check | checks/guardring.py | run on every cell that draws a pair or a mirror |
 | gyrator core (active inductor) | xschem/gyrator.sch | schematic with hand analysis (analysis/report.md) and a first sizing study (doc/gyrator.md) |
-| amplifier, reference | | not built yet |
+| amplifier (common-gate input, gyrator, servo, loss trim, flipped follower) | xschem/amplifier.sch, xschem/losstrim.sch, xschem/bandamp.sch | schematic measured by the rf and bias testbenches at tt, ss_hot and ff_cold, described in doc/amplifier.md; not laid out |
+| trim search | trim/search.tcl | picks the bias and gain codes at one corner inside the rf testbench |
+| reference | | not built yet; the bandamp schematic takes its bias from reference-current pins |
 
 The open items are listed in signoff/pending, and failing own tests that are known and kept are listed in tests/misses. CI prints both.
 
@@ -30,13 +32,17 @@ You need Magic, Netgen, xschem, ngspice, KLayout, Tcl with tcllib, GNU make, and
 | `make extracted` | writes the extracted netlist of every sample cell to build/extracted with `signoff extract` |
 | `make speed` | times the pair generator against the kit's device generator |
 | `make analysis` | compares the gyrator hand analysis with ngspice and rewrites analysis/report.md |
+| `signoff sim signoff/bandamp.toml rf --corner tt` | trims and measures the amplifier schematic at one corner (S-parameters, noise, supply, kick, P1dB) |
+| `signoff sim signoff/bandamp.toml bias` | operating points at the lowest and highest bias codes, the servo step, and the 40-sample mismatch run |
+| `tclsh study/amplifier/noise.tcl N CORNER` | runs noise attempt N of the amplifier (doc/amplifier.md, Noise) |
+| `tclsh study/amplifier/legs.tcl CORNER "L00 L01 L10 L11" CODE GAIN ROUNDS ?I3R?` | fits the selector legs at one corner and bias code |
 | `tclsh study/gyrator/corners.tcl N` | runs sizing attempt N of the gyrator core at five corners (doc/gyrator.md) |
 | `signoff sim signoff/bandamp.toml estimate --corner tt` | compares the generator estimates with the extracted netlists at one corner |
 | `python3 checks/guardring.py GDS TOP` | checks that every pair and mirror in a GDS sits in a closed tap ring of the right type |
 
 `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. While rows of signoff/pending are still open the run ends with SIGNOFF OPEN, which CI accepts, and no release is cut.
 
-Every ngspice run uses the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`). signoff gets it from `[spice] init` in signoff/bandamp.toml, and the project's own runs copy the kit's spinit into their run folder as .spiceinit (lib/spice.tcl). Without it, multi-finger devices bin by their total width.
+Every ngspice run uses the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`) and `set num_threads=1`. signoff gets these lines from `[spice] init` in signoff/bandamp.toml, and the project's own runs write them into their run folder as .spiceinit (lib/spice.tcl). Without the init, multi-finger devices bin by their total width, and without the last line ngspice-45 evaluates its models on two threads.
 
 ## Using the primitives
 
@@ -66,8 +72,9 @@ Each generator's `estimate_for`, called with the same arguments as its `draw`, r
 | layout/primitives | one generator per primitive, the shared capacitance model, and the generated switch model |
 | layout/cells | cell scripts that make builds |
 | xschem | schematics, symbols, xschemrc, and the sample cells' SPICE schematics |
-| benches | binning, estimate, pair matching and speed benches, and the selector's characterisation |
-| lib | ngspice runner with the kit's init |
+| benches | rf and bias testbenches of the amplifier, binning, estimate, pair matching and speed benches, and the selector's characterisation |
+| lib | ngspice runner with the kit's init, and the RF measurements (centre, S21 from node voltages, noise figure, kick ratio, compression) |
+| trim | the trim search and its report |
 | checks | the guard-ring check |
 | analysis | hand analysis of the gyrator core and its generated report |
 | study | sizing studies |
