@@ -41,7 +41,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l15 sig_type=std_logic lab=IG2}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=IG2}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1250 0 0 0 {name=RG2 L=13 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1250 0 0 0 {name=RG2 L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1250 -30 0 0 {name=l19 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 1250 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1230 0 0 0 {name=l21 sig_type=std_logic lab=VSS}

@@ -70,6 +70,12 @@ proc rfbench::testbench {corner bias gain band ports} {
     dict with corner {}
     set bits [gain_bits $gain]
     set lines [list "* rf testbench $ports" ".include $header" ".temp $temp" ".include $netlist"]
+
+    # Raise the pivot threshold tenfold. With the default one, .sp and .ac
+    # of the .sp ports gave S21 0.28 dB below every other solve of band 10 at
+    # tt (KLU, this threshold, the source-and-load ports). KLU itself cannot
+    # run .noise in ngspice-45.
+    lappend lines ".options pivrel=1e-2"
     lappend lines "xdut rfin band1 band0 gain1 gain0 icg ig2 ibs i3r ip1 isf rfout vdd 0 bandamp"
     lappend lines "vdd vdd 0 $vdd"
     lappend lines "vband1 band1 0 [level $band 0 $vdd]" "vband0 band0 0 [level $band 1 $vdd]"
