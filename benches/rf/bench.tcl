@@ -10,7 +10,7 @@ namespace eval rfbench {
         IBS 12e-6 in
         I3R 17.7e-6 in
         IP1 40e-6 out
-        ISF 21e-6 out
+        ISF 20e-6 out
     }
 
     variable bands {00 01 10 11}

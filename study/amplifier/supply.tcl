@@ -1,0 +1,57 @@
+# Supply current of the amplifier by branch
+source [file join [file dirname [info script]] .. .. benches rf bench.tcl]
+
+namespace eval supply {
+    # name process res cap temp vdd
+    variable corners {
+        tt      {tt nom nom 27 1.8}
+        ss_hot  {ss high high 85 1.62}
+        ff_cold {ff low low -40 1.98}
+    }
+
+    # branch, instance, model
+    variable branches {
+        "M1 (common-gate branch)" xm1 nfet_01v8
+        "Mp (feed of node A)" xmp pfet_01v8_lvt
+        "M3 (gyrator follower)" xm3 nfet_01v8_lvt
+        "I1 (M5)" xm5 pfet_01v8
+        "Ms (follower source)" xms pfet_01v8
+        "M3 replica" xm3r nfet_01v8_lvt
+        "servo amplifier tail" xmt pfet_01v8
+        "servo amplifier output" xmq2 pfet_01v8
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "supply.tcl"} {
+    lassign $argv name bias gain
+    lassign [dict get $supply::corners $name] process res cap temp vdd
+    set work [file join $rfbench::root build study amplifier supply $name]
+    file mkdir $work
+    set header [file join $work header.spice]
+    set out [open $header w]
+    puts $out [spice::corner_header $process $res $cap]
+    close $out
+    set corner [dict create name $name vdd $vdd temp $temp header $header \
+        netlist [file join $rfbench::root build spice bandamp.spice]]
+    set lines [rfbench::testbench $corner $bias $gain 00 nodes]
+    lappend lines .control op "echo \"idd = \$&i(vdd)\""
+    set index 0
+    foreach {label instance model} $supply::branches {
+        lappend lines "echo \"branch$index = \$&@m.xdut.xamp.$instance.msky130_fd_pr__$model\[id\]\""
+        incr index
+    }
+    lappend lines .endc
+    set figures [spice::figures [rfbench::simulate $work supply $lines]]
+    set index 0
+    foreach {label instance model} $supply::branches {
+        puts [format "supply: %s %-26s %.3f mA" $name $label [expr {1e3 * abs([spice::figure $figures branch$index])}]]
+        incr index
+    }
+    set pins 0.0
+    foreach {pin amps direction} $rfbench::pins {
+        set amps [expr {$pin eq "I3R" ? [rfbench::i3r $bias] : $amps}]
+        set pins [expr {$pins + $amps}]
+    }
+    puts [format "supply: %s %-26s %.3f mA" $name "reference pins" [expr {1e3 * $pins}]]
+    puts [format "supply: %s %-26s %.3f mA" $name "total from VDD" [expr {-1e3 * [spice::figure $figures idd]}]]
+}
