@@ -108,6 +108,8 @@ set centres [dict create 00 [dict get $sp 00 fc] 01 [dict get $sp 01 fc] 10 [dic
 set at [rfbench::at_centres $known $work 16 1 $centres]
 test rfbench_known_nodes_s21 { near [dict get $at 01 s21] [dict get $sp 01 s21] 0.002 }
 test rfbench_known_nf { near [dict get $at 10 nf] 4.631 0.01 }
+# the unit buffer behind 50 ohm into the 50 ohm load halves node A
+test rfbench_known_follower { expr {abs([dict get $at 00 follower] - 20 * log10(0.5)) < 0.01} }
 test rfbench_known_share_rp { near [dict get $at 10 shares r.xdut.xamp.rp] [expr {4 * 300.15 / 290 / 5.0}] 0.02 }
 test rfbench_known_supply {
     # the bench pushes 54 + 48 + 12 uA into resistors to VSS, the rest flows back out of VDD's node

@@ -249,7 +249,8 @@ proc rfbench::gamma {sp} {
 # supply current, S21 from node voltages, |Z_A| and noise at the centres
 #
 # centres: band -> centre frequency from .sp. The .ac sweep from the source
-# gives S21 as 2 V(p2) / V(src) across the 50 ohm load.
+# gives S21 as 2 V(p2) / V(src) across the 50 ohm load, and the output
+# stage's gain as V(p2) / V(A).
 proc rfbench::at_centres {corner work bias gain centres} {
     variable bands
     variable node_a
@@ -263,7 +264,7 @@ proc rfbench::at_centres {corner work bias gain centres} {
         set hi [expr {$fc * 1.02}]
         lappend lines {*}[set_band $band $vdd] "op" "echo \"idd_$band = \$&i(vdd)\"" "destroy all"
         lappend lines "alter @vs\[acmag\] = 1" "alter @iprobe\[acmag\] = 0" "ac lin 41 $lo $hi" \
-            "wrdata ${name}_s_$band.txt v(p2)" "destroy all"
+            "wrdata ${name}_s_$band.txt v(p2) v($node_a)" "destroy all"
         lappend lines "alter @vs\[acmag\] = 0" "alter @iprobe\[acmag\] = 1" "ac lin 41 $lo $hi" \
             "wrdata ${name}_z_$band.txt v($node_a)" "destroy all"
         lappend lines "alter @vs\[acmag\] = 1" "alter @iprobe\[acmag\] = 0" \
@@ -283,12 +284,14 @@ proc rfbench::at_centres {corner work bias gain centres} {
         set v2 [rf::column $table v(p2).re]
         set w2 [rf::column $table v(p2).im]
         set s21 [rf::s21_from_nodes [rf::at $freqs $v2 $fc] [rf::at $freqs $w2 $fc] 1.0]
+        set output [rf::at $freqs [magnitudes $table v(p2) 1.0] $fc]
+        set follower [expr {20 * log10($output / [rf::at $freqs [magnitudes $table v($node_a) 1.0] $fc])}]
         set table [rf::read_table [file join $work ${name}_z_$band.txt]]
         set za [rf::at [rf::column $table frequency] [magnitudes $table v($node_a) 1.0] $fc]
         set table [rf::read_table [file join $work ${name}_n_$band.txt]]
         set nf [rf::noise_figure $table rs "" $fc]
         set shares [rf::noise_shares $table rs "" $fc]
-        dict set result $band [dict create idd $idd s21 $s21 za $za nf $nf shares $shares]
+        dict set result $band [dict create idd $idd s21 $s21 za $za nf $nf shares $shares follower $follower]
     }
     return $result
 }

@@ -73,6 +73,7 @@ dict for {band entry} $sp {
     puts [format "s22_%s = %.3f" $band [dict get $entry s22]]
     puts [format "nf_%s = %.3f" $band [dict get $at nf]]
     puts [format "zA_%s = %.1f" $band [dict get $at za]]
+    puts [format "follower_%s = %.3f" $band [dict get $at follower]]
     puts [format "s21gap_%s = %.4f" $band [expr {abs([dict get $entry s21] - [dict get $at s21])}]]
     puts [format "edge_%s = %d" $band [dict get $entry edge]]
     lappend idd [dict get $at idd]

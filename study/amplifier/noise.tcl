@@ -8,14 +8,14 @@ namespace eval noise {
         ss_hot {ss high high 85 1.62}
     }
 
-    # sizes of Mp and of M1 with its reference per attempt, instance {key value ...}
+    # sizes of Mp, of M1 with its reference and of M2 per attempt, instance {key value ...}
     variable attempts {
-        1 {XMP {model pfet_01v8 L 0.5 W 240 nf 24} XM1 {L 0.3 W 240 nf 24} XM1R {L 0.3 W 10 nf 1}}
-        2 {XMP {model pfet_01v8_lvt L 1.5 W 240 nf 24} XM1 {L 0.5 W 120 nf 12} XM1R {L 0.5 W 5 nf 1}}
-        3 {XMP {model pfet_01v8_lvt L 2 W 240 nf 24} XM1 {L 0.5 W 120 nf 12} XM1R {L 0.5 W 5 nf 1}}
-        4 {XMP {model pfet_01v8_lvt L 3 W 240 nf 24} XM1 {L 0.5 W 80 nf 8} XM1R {L 0.5 W 3.33 nf 1}}
+        1 {XMP {model pfet_01v8 L 0.5 W 240 nf 24} XM1 {L 0.3 W 240 nf 24} XM1R {L 0.3 W 10 nf 1} XM2 {L 0.3 W 240 nf 20}}
+        2 {XMP {model pfet_01v8_lvt L 1.5 W 240 nf 24} XM1 {L 0.5 W 120 nf 12} XM1R {L 0.5 W 5 nf 1} XM2 {L 0.3 W 240 nf 20}}
+        3 {XMP {model pfet_01v8_lvt L 2 W 240 nf 24} XM1 {L 0.5 W 120 nf 12} XM1R {L 0.5 W 5 nf 1} XM2 {L 0.3 W 240 nf 20}}
+        4 {XMP {model pfet_01v8_lvt L 3 W 240 nf 24} XM1 {L 0.5 W 80 nf 8} XM1R {L 0.5 W 3.33 nf 1} XM2 {L 0.3 W 240 nf 20}}
         5 {XMP {model pfet_01v8_lvt L 3 W 240 nf 24} XM1 {L 0.5 W 80 nf 8} XM1R {L 0.5 W 3.33 nf 1} XM2 {L 0.4 W 240 nf 20} XM2R {L 0.4 W 6 nf 1}}
-        6 {XMP {model pfet_01v8_lvt L 3 W 240 nf 24} XM1 {L 0.5 W 80 nf 8} XM1R {L 0.5 W 3.33 nf 1} XM2 {L 0.3 W 300 nf 25} XM2R {L 0.3 W 6 nf 1}}
+        6 {XMP {model pfet_01v8_lvt L 3 W 240 nf 24} XM1 {L 0.5 W 80 nf 8} XM1R {L 0.5 W 3.33 nf 1} XM2 {L 0.3 W 300 nf 25}}
     }
 }
 
