@@ -84,33 +84,46 @@ proc fit_ron {points} {
     return $best
 }
 
-# junction and overlap capacitance at the drain of an off switch
+# junction, overlap and channel capacitance of a switch terminal
+# The kit's pfet takes the gate edge out of the drain perimeter (pd - W) and clamps that at
+# zero, so the wide case grows pd with W to keep the sidewall away from the gate the same.
+# The model names the lower terminal of a pfet its drain, and at ss_hot a drain carries
+# 0.04 fF more per finger. In the selector the junction leakage of a leg node lifts it a
+# little above node B, so the leg sides are sources and the bus sides drains. A 1 uV offset
+# on the held terminal sets the same roles here. The channel cases drive both terminals, as
+# an on switch in a leg sees it.
 proc cap_sweep {corner process temp vdd} {
     global work
     set lib [spice::kit_library]
     set cases {
-        base  {1.0 0.28 1.56}
-        area  {1.0 0.56 1.56}
-        perim {1.0 0.28 3.12}
-        wide  {2.0 0.28 1.56}
-        on    {1.0 0.28 1.56}
-        tied  {1.0 0 0}
+        base  {1.0 0.28 1.56 off source}
+        area  {1.0 0.56 1.56 off source}
+        perim {1.0 0.28 3.12 off source}
+        wide  {2.0 0.28 2.56 off source}
+        drain {1.0 0.28 1.56 off drain}
+        pair  {1.0 0.28 1.56 off both}
+        on    {1.0 0.28 1.56 on both}
+        tied  {1.0 0 0 off tied}
     }
     set lines {}
     set elements {}
     set k 0
     foreach {name geometry} $cases {
-        lassign $geometry w ad pd
-        set gate [expr {$name eq "on" ? 0 : "nb"}]
+        lassign $geometry w ad pd state drive
+        set gate [expr {$state eq "on" ? 0 : "nb"}]
         lappend elements "Vd$k d$k 0 dc 1.45 ac 1"
-        if {$name eq "tied"} {
+        if {$drive eq "tied"} {
             # a dummy: gate, source and drain on one node, no diffusion counted
             lappend elements "XM$k d$k d$k d$k nb sky130_fd_pr__pfet_01v8 W=$w L=0.15 nf=1 ad=0 pd=0 as=0 ps=0"
+            set current "i(vd$k)"
         } else {
-            lappend elements "XM$k d$k $gate s$k nb sky130_fd_pr__pfet_01v8 W=$w L=0.15 nf=1 ad=$ad pd=$pd as=0.28 ps=1.56" \
-                "Vs$k s$k 0 1.45"
+            set held [dict get {source 1.449999 drain 1.450001 both 1.45} $drive]
+            set ac [expr {$drive eq "both" ? 1 : 0}]
+            lappend elements "XM$k d$k $gate s$k nb sky130_fd_pr__pfet_01v8 W=$w L=0.15 nf=1 ad=$ad pd=$pd as=$ad ps=$pd" \
+                "Vs$k s$k 0 dc $held ac $ac"
+            set current [expr {$ac ? "(i(vd$k) + i(vs$k))" : "i(vd$k)"}]
         }
-        lappend lines "let c_$name = -imag(i(vd$k))/(2*pi*1e6)" "echo \"cap $name \$&c_$name\""
+        lappend lines "let c_$name = -imag($current)/(2*pi*1e6)" "echo \"cap $name \$&c_$name\""
         incr k
     }
     set deck [join [list "* switch capacitance" ".lib $lib $process" ".temp $temp" \
@@ -122,16 +135,18 @@ proc cap_sweep {corner process temp vdd} {
             dict set caps $name $c
         }
     }
-    foreach name {base area perim wide on tied} {
+    foreach name [dict keys $cases] {
         if {![dict exists $caps $name]} { error "calibrate: $corner capacitance '$name' missing" }
     }
-    # per um2 of drain area, per um of drain perimeter, per um of gate width
+    # per um2 of area, per um of perimeter off the gate edge, per um of gate width at a
+    # source and more at a drain, per um of width at each terminal when on, per dummy um
     set area [expr {([dict get $caps area] - [dict get $caps base]) / 0.28 * 1e15}]
     set perim [expr {([dict get $caps perim] - [dict get $caps base]) / 1.56 * 1e15}]
     set overlap [expr {([dict get $caps wide] - [dict get $caps base]) * 1e15}]
-    set channel [expr {([dict get $caps on] - [dict get $caps base]) * 1e15}]
+    set drain [expr {([dict get $caps drain] - [dict get $caps base]) * 1e15}]
+    set channel [expr {([dict get $caps on] - [dict get $caps pair]) / 2 * 1e15}]
     set dummy [expr {[dict get $caps tied] * 1e15}]
-    return [list $area $perim $overlap $channel $dummy]
+    return [list $area $perim $overlap $drain $channel $dummy]
 }
 
 # run every corner and write the table
@@ -145,12 +160,13 @@ foreach {corner setting} $corners {
     puts [format "  a %.1f ohm um V, vt0 %.3f V, gamma %.2f, rc %.1f ohm um, worst fit error %.1f %%" $a $vt0 $gamma $rc [expr {100 * $worst}]]
     puts "calibrate: $corner capacitance"
     flush stdout
-    lassign [cap_sweep $corner $process $temp $vdd] area perim overlap channel dummy
-    puts [format "  junction %.3f fF/um2, %.4f fF/um, off gate %.4f fF/um, on channel %.4f fF/um, dummy %.4f fF/um" \
-        $area $perim $overlap $channel $dummy]
+    lassign [cap_sweep $corner $process $temp $vdd] area perim overlap drain channel dummy
+    puts [format "  junction %.3f fF/um2, %.4f fF/um, off gate %.4f fF/um and %.4f fF/um more at a drain, on channel %.4f fF/um, dummy %.4f fF/um" \
+        $area $perim $overlap $drain $channel $dummy]
     lappend table $corner [list a [format %.2f $a] vt0 [format %.4f $vt0] gamma [format %.3f $gamma] \
         rc [format %.2f $rc] junction_area [format %.4f $area] junction_perimeter [format %.5f $perim] \
-        overlap [format %.5f $overlap] channel [format %.5f $channel] dummy [format %.5f $dummy]]
+        overlap [format %.5f $overlap] drain [format %.5f $drain] channel [format %.5f $channel] \
+        dummy [format %.5f $dummy]]
 }
 set out [open [file join $root layout primitives switch_model.tcl] w]
 puts $out "# Generated by benches/selector/calibrate.tcl from ngspice runs of pfet_01v8; do not edit"

@@ -9,21 +9,13 @@ namespace eval assora::resarray {
     variable head 2160
     variable extracted_extra 160
 
-    # extraction capacitance to substrate, aF/um2 and aF/um
-    variable wire_cap {
-        li     {36.99 40.70}
-        metal1 {25.78 40.57}
-        metal2 {17.5 37.76}
-        metal3 {12.37 40.99}
-    }
-
     # res_high_po body capacitance, fF/um2, and the cap corner factor
     variable body_cap 0.106
     variable cap_factor {tt 1.0 ss_hot 1.19 ff_cold 0.81}
 
-    # finger wiring coupling in fF: source to drain, fixed and per um of width,
-    # and per um of width from the source and drain columns to the gate strap
-    variable finger_coupling {0.04 0.175 0.045 0.075}
+    # wiring couplings per geometry, as the wiring model takes seconds on a large array
+    variable coupling_cache
+    array set coupling_cache {}
 }
 
 # geometry in nm: legs are model lengths, fingers the switch finger count per leg
@@ -321,94 +313,70 @@ proc assora::resarray::size_switches {legs share {finger_w 1000} {vchannel 1.45}
     return $fingers
 }
 
-# wiring capacitance per net in fF from the drawn wires
-proc assora::resarray::wire_caps {g} {
-    variable wire_cap
-    set caps [dict create]
-    foreach wire [dict get $g wires] {
-        lassign $wire layer x1 y1 x2 y2 net
-        lassign [dict get $wire_cap $layer] area perimeter
-        set w [expr {($x2 - $x1) / 1000.0}]
-        set h [expr {($y2 - $y1) / 1000.0}]
-        if {![dict exists $caps $net]} { dict set caps $net 0.0 }
-        dict set caps $net [expr {[dict get $caps $net] + ($area * $w * $h + $perimeter * 2 * ($w + $h)) / 1000.0}]
+# wiring couplings in fF between the nets of an array, with the dummy legs tied to a p-tap
+# ring around it as in the selector
+proc assora::resarray::couplings {g} {
+    variable coupling_cache
+    set key [list [dict get $g legs] [dict get $g fingers] [dict get $g side] [dict get $g width] \
+        [dict get $g finger_w] [dict get $g switch_l]]
+    if {![info exists coupling_cache($key)]} {
+        set ring [assora::guardring::geometry ptap {*}[dict get $g bbox]]
+        set coupling_cache($key) [assora::wiring::couplings [ring_shapes $g $ring] VSS]
     }
+    return $coupling_cache($key)
+}
 
-    # Facing edges of one net within 3 um shield each other: Magic keeps about half
-    # of their fringe to the substrate, and the coupling between them is no capacitance.
-    set wires [dict get $g wires]
-    set count [llength $wires]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $wires $i] layer x1 y1 x2 y2 net
-        for {set j 0} {$j < $count} {incr j} {
-            lassign [lindex $wires $j] other ox1 oy1 ox2 oy2 onet
-            if {$i == $j || $onet ne $net} continue
-            set overlap [expr {min($x2, $ox2) - max($x1, $ox1)}]
-            set gap [expr {$oy1 - $y2}]
-            if {$overlap <= 0 || $gap <= 0 || $gap > 3000} continue
-            foreach side [list $layer $other] {
-                set perimeter [lindex [dict get $wire_cap $side] 1]
-                dict set caps $net [expr {[dict get $caps $net] - 0.52 * $perimeter * $overlap / 1e6}]
-            }
+# wiring capacitance per net in fF, to every other net
+proc assora::resarray::wire_caps {g} {
+    set caps [dict create]
+    dict for {pair value} [couplings $g] {
+        foreach net $pair {
+            dict set caps $net [expr {([dict exists $caps $net] ? [dict get $caps $net] : 0.0) + $value}]
         }
     }
     return $caps
 }
 
-# capacitance of one switch row's sides in fF, with the drawn diffusion of each side
+# device capacitance of one switch row's sides in fF, with the drawn diffusion of each side
+# The kit's pfet takes the gate edges out of a terminal's perimeter before it applies the
+# junction sidewall, and its gate-edge junction is part of the overlap figure, so only the
+# edges away from a gate count as perimeter here.
 proc assora::resarray::row_caps {row corner on} {
-    variable wire_cap
     set m [switch_figures $corner]
     set w [expr {[dict get $row w] / 1000.0}]
     set fingers [dict get $row fingers]
     set gates [dict get $row gates]
-    set sides [dict create near {cap 0.0 wiring 0.0 area 0.0 perimeter 0.0 dummies 0} \
-        leg {cap 0.0 wiring 0.0 area 0.0 perimeter 0.0 dummies 0}]
+    set sides [dict create near {cap 0.0 area 0.0 perimeter 0.0 edge 0.0 dummies 0} \
+        leg {cap 0.0 area 0.0 perimeter 0.0 edge 0.0 dummies 0}]
 
     # junctions of every diffusion region, dummy columns with the column they are tied to
     for {set k 0} {$k <= $gates} {incr k} {
         set role [assora::mosrow::column_role $row $k]
-        set width [expr {($k == 0 || $k == $gates) ? 0.265 : 0.28}]
+        set end [expr {$k == 0 || $k == $gates}]
+        set width [expr {$end ? 0.265 : 0.28}]
         set side [expr {$role eq "source" || $role eq "tie_source" ? "near" : "leg"}]
         dict with sides $side {
             set area [expr {$area + $width * $w}]
             set perimeter [expr {$perimeter + 2 * ($width + $w)}]
+            set edge [expr {$edge + 2 * $width + ($end ? $w : 0.0)}]
             if {[string match tie_* $role]} {
                 incr dummies
             }
         }
     }
 
-    # gate overlap of every finger terminal, the channel when on, and the wiring
-    # coupling of each finger's columns to the other side and to the gate strap
-    # The coupling figures are fitted to the extracted sample_nfet_16f and sample_pfet_4f rows.
-    variable finger_coupling
-    set terminal [expr {$fingers * $w * ([dict get $m overlap] + [dict get $m junction_perimeter])}]
+    # gate overlap of every finger terminal, more at the bus side, which the model takes for
+    # the drain, the channel when on, and the dummies
+    # The channel figure is per terminal with both terminals driven, as the on leg moves them.
+    set terminal [expr {$fingers * $w * [dict get $m overlap]}]
     if {$on} {
         set terminal [expr {$terminal + $fingers * $w * [dict get $m channel]}]
     }
-    lassign $finger_coupling across_fixed across_width near_gate leg_gate
-    set across [expr {$fingers * ($across_fixed + $across_width * $w)}]
-
-    # contact columns and bars inside the row
-    lassign [dict get $wire_cap metal1] m1a m1p
-    lassign [dict get $wire_cap metal2] m2a m2p
-    set sources [llength [dict get $row sources]]
-    set drains [llength [dict get $row drains]]
-    lassign [dict get $row source_x] sx1 sx2
-    lassign [dict get $row drain_x] dx1 dx2
-    set near_wire [expr {($sources * ($m1a * 0.23 * ($w + 0.65) + $m1p * 2 * (0.23 + $w + 0.65)) \
-        + $m1a * ($sx2 - $sx1) / 1000.0 * 0.4 + $m1p * 2 * (($sx2 - $sx1) / 1000.0 + 0.4)) / 1000.0}]
-    set leg_wire [expr {($drains * ($m2a * 0.26 * ($w + 1.0) + $m2p * 2 * (0.26 + $w + 1.0)) \
-        + $m2a * ($dx2 - $dx1) / 1000.0 * 0.4 + $m2p * 2 * (($dx2 - $dx1) / 1000.0 + 0.4)) / 1000.0}]
-    # wiring, then the devices: a dummy's gate sits on the column it is tied to
-    set near_wire [expr {$near_wire + $across + $fingers * $near_gate * $w}]
-    set leg_wire [expr {$leg_wire + $across + $fingers * $leg_gate * $w}]
-    foreach {side wire} [list near $near_wire leg $leg_wire] {
+    foreach side {near leg} {
+        set drain [expr {$side eq "near" ? $fingers * $w * [dict get $m drain] : 0.0}]
         dict with sides $side {
-            set wiring $wire
-            set cap [expr {$wire + $terminal + $dummies * $w * [dict get $m dummy] \
-                + [dict get $m junction_area] * $area + [dict get $m junction_perimeter] * $perimeter}]
+            set cap [expr {$terminal + $drain + $dummies * $w * [dict get $m dummy] \
+                + [dict get $m junction_area] * $area + [dict get $m junction_perimeter] * $edge}]
         }
     }
     dict set sides w $w
@@ -416,17 +384,16 @@ proc assora::resarray::row_caps {row corner on} {
 }
 
 # junction that the extracted netlist adds on a net with shorted dummies, in fF
-# Magic's netlist gives one shorted dummy the whole diffusion of its net on top of every
-# device's own share, and gives the further dummies of that net nothing.
+# Magic's netlist gives one shorted dummy the whole drawn diffusion of its net as a terminal,
+# and every shorted dummy of that net only one of its two shares, end or inner column.
 proc assora::resarray::dummy_lump {corner area perimeter dummies w} {
     if {$dummies == 0} {
         return 0.0
     }
     set m [switch_figures $corner]
-    set lost [expr {$dummies - 1}]
-    set area [expr {$area - $lost * 0.2025 * $w}]
-    set perimeter [expr {$perimeter - $lost * (0.405 + 1.5 * $w)}]
-    return [expr {[dict get $m junction_area] * $area + [dict get $m junction_perimeter] * $perimeter}]
+    set area [expr {$area - $dummies * 0.2025 * $w}]
+    set edge [expr {$perimeter - $w - $dummies * (0.405 + 0.5 * $w)}]
+    return [expr {[dict get $m junction_area] * $area + [dict get $m junction_perimeter] * $edge}]
 }
 
 # leg body capacitance in fF, half at each end as in the kit model
@@ -436,7 +403,10 @@ proc assora::resarray::body_cap {length corner} {
     return [expr {$body_cap * [leg_width $corner] * ($length / 1000.0 + 2.08) * [dict get $cap_factor $corner]}]
 }
 
-# capacitance in fF at node B and node C with leg 'code' on, the other node grounded
+# capacitance in fF at node B and node C with leg 'code' on, the other node held
+# Every capacitance counts with the square of the share of the driven node's signal across
+# it: the held node, the supplies and the gate lines carry none, an off leg's node moves with
+# the node at its resistor end, and the on leg's node divides between both nodes.
 proc assora::resarray::node_caps {g corner code {vchannel 1.45} {vdd ""}} {
     if {$vdd eq ""} {
         set vdd [dict get {tt 1.8 ss_hot 1.62 ff_cold 1.98} $corner]
@@ -445,59 +415,58 @@ proc assora::resarray::node_caps {g corner code {vchannel 1.45} {vdd ""}} {
     if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
         error "resarray: code '$code' is not one of the $count legs"
     }
-    set wires [wire_caps $g]
     set near_net [dict get $g near]
     set far_net [dict get $g far]
 
-    # per leg: both sides of its switch, with the dummy lump of the leg side
+    # devices: both sides of every switch, with the dummy lump of its leg side
     set near_area 0.0
     set near_perimeter 0.0
     set near_dummies 0
-    set sides {}
+    set near_cap 0.0
+    set legs {}
     for {set i 0} {$i < $count} {incr i} {
         set row [lindex [dict get $g rows] $i]
         set caps [row_caps $row $corner [expr {$i == $code}]]
         set w [dict get $caps w]
-        set near [dict get $caps near cap]
-        set leg [expr {[dict get $caps leg cap] + [dict get $wires L$i] \
-            + [dummy_lump $corner [dict get $caps leg area] [dict get $caps leg perimeter] [dict get $caps leg dummies] $w]}]
+        set near_cap [expr {$near_cap + [dict get $caps near cap]}]
         set near_area [expr {$near_area + [dict get $caps near area]}]
         set near_perimeter [expr {$near_perimeter + [dict get $caps near perimeter]}]
         incr near_dummies [dict get $caps near dummies]
-        lappend sides $near $leg
+        lappend legs [expr {[dict get $caps leg cap] \
+            + [dummy_lump $corner [dict get $caps leg area] [dict get $caps leg perimeter] [dict get $caps leg dummies] $w]}]
     }
-    set near_lump [dummy_lump $corner $near_area $near_perimeter $near_dummies $w]
+    set near_cap [expr {$near_cap + [dummy_lump $corner $near_area $near_perimeter $near_dummies $w]}]
+
+    # divider of the on leg: its node's share of node B and of node C
+    set row [lindex [dict get $g rows] $code]
+    set rleg [leg_ohms [lindex [dict get $g legs] $code] $corner]
+    set rs [ron $corner [expr {[dict get $row fingers] * [dict get $row w] / 1000.0}] 0 $vchannel $vdd]
+    set to_near [expr {$rleg / ($rleg + $rs)}]
 
     set result [dict create]
     foreach node [list $near_net $far_net] {
-        set total [expr {[dict exists $wires $node] ? [dict get $wires $node] : 0.0}]
-        if {$node eq $near_net} {
-            set total [expr {$total + $near_lump}]
-        }
+        set near [expr {$node eq $near_net ? 1.0 : 0.0}]
+        set far [expr {1.0 - $near}]
+        set share [dict create $near_net $near $far_net $far]
         for {set i 0} {$i < $count} {incr i} {
-            lassign [lrange $sides [expr {2 * $i}] [expr {2 * $i + 1}]] near leg
-            set row [lindex [dict get $g rows] $i]
-            set length [lindex [dict get $g legs] $i]
-            set body [expr {[body_cap $length $corner] / 2}]
-            if {$i != $code} {
-                # an off leg hangs whole on the node at its resistor end
-                if {$node eq $near_net} {
-                    set total [expr {$total + $near}]
-                } else {
-                    set total [expr {$total + $leg + 2 * $body}]
-                }
-                continue
-            }
+            dict set share L$i [expr {$i == $code ? $near * $to_near + $far * (1.0 - $to_near) : $far}]
+        }
 
-            # the on leg: each lump weighted by its share of the path to the grounded node
-            set rleg [leg_ohms $length $corner]
-            set rs [ron $corner [expr {[dict get $row fingers] * [dict get $row w] / 1000.0}] 0 $vchannel $vdd]
-            set rall [expr {$rleg + $rs}]
-            if {$node eq $near_net} {
-                set total [expr {$total + $near + ($leg + $body) * pow($rleg / $rall, 2)}]
-            } else {
-                set total [expr {$total + $body + ($leg + $body) * pow($rs / $rall, 2)}]
-            }
+        # wiring
+        set total 0.0
+        dict for {pair value} [couplings $g] {
+            lassign $pair a b
+            set across [expr {([dict exists $share $a] ? [dict get $share $a] : 0.0) \
+                - ([dict exists $share $b] ? [dict get $share $b] : 0.0)}]
+            set total [expr {$total + $value * $across * $across}]
+        }
+
+        # devices, and the leg bodies half at each end
+        set total [expr {$total + $near * $near * $near_cap}]
+        for {set i 0} {$i < $count} {incr i} {
+            set leg [dict get $share L$i]
+            set body [expr {[body_cap [lindex [dict get $g legs] $i] $corner] / 2}]
+            set total [expr {$total + $leg * $leg * ([lindex $legs $i] + $body) + $far * $far * $body}]
         }
         dict set result $node $total
     }
@@ -610,23 +579,30 @@ proc assora::resarray::tie_shapes {g ring net} {
         [list metal1 $x [expr {[dict get $high centre] - 145}] [expr {$x + 290}] [expr {$ry2 - $m1}] $net]]
 }
 
+# shapes of an array in a p-tap ring on VSS, with the dummy legs tied to it
+proc assora::resarray::ring_shapes {g ring} {
+    if {[dict get $ring kind] ne "ptap"} {
+        error "resarray: the dummy legs tie to a ptap ring, got '[dict get $ring kind]'"
+    }
+    set shapes [lmap shape [shapes $g] {
+        if {[string match DUMMY* [lindex $shape 5]]} {
+            lset shape 5 VSS
+        }
+        set shape
+    }]
+    lappend shapes {*}[assora::guardring::shapes $ring VSS] {*}[tie_shapes $g $ring VSS]
+    return $shapes
+}
+
 # wiring capacitance in fF of the two buses as Magic extracts it
 # With a p-tap ring, the ring is the substrate on net VSS and the dummy legs are tied to it.
 proc assora::resarray::estimate {g {ring ""}} {
-    set shapes [shapes $g]
-    set substrate ""
-    if {$ring ne ""} {
-        if {[dict get $ring kind] ne "ptap"} {
-            error "resarray: the dummy legs tie to a ptap ring, got '[dict get $ring kind]'"
-        }
+    if {$ring eq ""} {
+        set shapes [shapes $g]
+        set substrate ""
+    } else {
+        set shapes [ring_shapes $g $ring]
         set substrate VSS
-        set shapes [lmap shape $shapes {
-            if {[string match DUMMY* [lindex $shape 5]]} {
-                lset shape 5 VSS
-            }
-            set shape
-        }]
-        lappend shapes {*}[assora::guardring::shapes $ring VSS] {*}[tie_shapes $g $ring VSS]
     }
     return [assora::wiring::totals $shapes [list [dict get $g near] [dict get $g far]] $substrate]
 }
