@@ -36,6 +36,10 @@ You need Magic, Netgen, xschem, ngspice, KLayout, Tcl with tcllib, GNU make, and
 | `signoff sim signoff/bandamp.toml bias` | operating points at the lowest and highest bias codes, the servo step, and the 40-sample mismatch run |
 | `tclsh study/amplifier/noise.tcl N CORNER` | runs noise attempt N of the amplifier (doc/amplifier.md, Noise) |
 | `tclsh study/amplifier/legs.tcl CORNER "L00 L01 L10 L11" CODE GAIN ROUNDS ?I3R?` | fits the selector legs at one corner and bias code |
+| `tclsh study/amplifier/stability.tcl CORNER` | least Re(Y_A) over every bias and gain code at one corner |
+| `tclsh study/amplifier/node_a.tcl CORNER CODE GAIN` | node A capacitance from the schematic and the generators' estimates |
+| `tclsh study/amplifier/supply.tcl CORNER CODE GAIN` | supply current by branch |
+| `tclsh study/amplifier/loss_legs.tcl` | the loss-trim legs with their switches at each corner |
 | `tclsh study/gyrator/corners.tcl N` | runs sizing attempt N of the gyrator core at five corners (doc/gyrator.md) |
 | `signoff sim signoff/bandamp.toml estimate --corner tt` | compares the generator estimates with the extracted netlists at one corner |
 | `python3 checks/guardring.py GDS TOP` | checks that every pair and mirror in a GDS sits in a closed tap ring of the right type |
