@@ -16,6 +16,31 @@ if {![file exists $netlist]} {
 set in [open $netlist]
 set text [read $in]
 close $in
+
+# hold the legs at the plan's first cut
+#
+# The selector's legs follow the amplifier's leg fit, so the analysis sets its
+# own three Rf values and their switches, to keep the comparison the same
+# study of the core whatever the selector draws.
+set first_cut {XR0 {L 99.3} XM0 {W 2 nf 2} XR1 {L 29.1} XM1 {W 4 nf 4} XR2 {L 19.1} XM2 {W 6 nf 6} XR3 {L 9.06} XM3 {W 12 nf 12}}
+set lines {}
+set inside 0
+foreach line [split $text \n] {
+    if {[regexp -nocase {^\.subckt\s+selector\M} $line]} {
+        set inside 1
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set inside 0
+    } elseif {$inside && [dict exists $first_cut [lindex $line 0]]} {
+        dict for {key value} [dict get $first_cut [lindex $line 0]] {
+            if {![regsub "\\m$key=\\S+" $line "$key=$value" line]} {
+                puts stderr "analysis: [lindex $line 0] in the selector has no $key"
+                exit 1
+            }
+        }
+    }
+    lappend lines $line
+}
+set text [join $lines \n]
 set mim [dict get [gyrator::roles [gyrator::flatten [gyrator::parse_netlist $text] gyrator]] cb params]
 set width [dict get $mim w]
 set length [dict get $mim l]
@@ -288,7 +313,7 @@ With code [dict get $first code], nodes A, B and C sit at [format "%.3f V, %.3f 
 
 ## Models
 
-Every element comes from the operating point of the same bench. Rf is the on leg's resistance plus 1/gds of its switch. Cgs is the gate capacitance to source and body together, intrinsic and overlap, because both devices have their body on their source. M3's body effect therefore drops out, and gmb3 is listed only to show what is left out.
+Every element comes from the operating point of the same bench. Rf is the on leg's resistance plus 1/gds of its switch. The legs and switches are held at the plan's first cut (99.3, 29.1 and 19.1 µm with 2, 4 and 6 switch fingers), whatever the selector now draws, so that this comparison does not move with the amplifier's leg fit. Cgs is the gate capacitance to source and body together, intrinsic and overlap, because both devices have their body on their source. M3's body effect therefore drops out, and gmb3 is listed only to show what is left out.
 
 The circuit of equations (8) to (11) is G in parallel with C and with Rs in series with L. In the comparison it also has R_A in parallel, because R_A is part of the cell and of the .ac Zin.
 

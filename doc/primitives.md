@@ -63,7 +63,7 @@ The table holds every sample cell and signal net. The extracted netlists come fr
 | sample_resarray_3b | B 5.08 / 5.08 (-0.1 %), C 3.85 / 3.85 (+0.3 %) | +0.3 % |
 | sample_resarray_min | C 1.17 / 1.17 (-0.0 %), B 0.79 / 0.789 (+0.0 %) | +0.0 % |
 
-Every net is within 3%, and all but the isolated rows' body nets B are within 1.2%. The body of an isolated row sits over deep n-well, where the model's reading of Magic's bare substrate is 2.9% high on the smallest sample. The selector's node capacitance with its devices, which the estimate bench also judges, is in the selector notes (Band selector, Estimate against extraction), where node B is more than 10% off at two corners.
+Every net is within 3%, and all but the isolated rows' body nets B are within 1.2%. The body of an isolated row sits over deep n-well, where the model's reading of Magic's bare substrate is 2.9% high on the smallest sample. The selector's node capacitance with its devices, which the estimate bench also judges, is in the selector notes (Band selector, Estimate against extraction), where nodes B and C are within 0.3% of the extraction at every code and corner.
 
 ## Matching
 

@@ -12,85 +12,93 @@ The selector connects node B to node C of the gyrator through one of four res_hi
 
 | Code | Leg length (µm) | Leg at tt (kΩ) | Switch fingers (1 µm, L 0.15 µm) | Switch Ron at tt (Ω) |
 |---|---|---|---|---|
-| 00 | 99.3 | 99.9 | 2 | 2633 |
-| 01 | 29.1 | 30.0 | 4 | 1317 |
-| 10 | 19.1 | 20.0 | 6 | 878 |
-| 11 | 9.06 | 9.99 | 12 | 439 |
+| 00 | 28.03 | 28.89 | 4 | 1317 |
+| 01 | 7.25 | 8.19 | 14 | 376 |
+| 10 | 4.06 | 5.01 | 22 | 239 |
+| 11 | 1.41 | 2.37 | 46 | 114 |
 
-The leg lengths are the first cut of the plan and stay generator parameters in layout/cells/selector.tcl until the gyrator study settles them. A length is the model length l that the extracted netlist carries. The drawn body is 0.16 µm shorter, because Magic adds that much of the contact heads when it extracts. The leg resistance above comes from the kit model: 325 Ω/sq over an effective width of 0.326 µm (the model takes 0.024 µm off a 0.35 µm leg for its width bias and its narrow-width term), a 0.247 µm end correction and one contact head of 345.8 Ω·µm. The switch Ron is the extracted figure of the table further down.
+A length is the model length l that the extracted netlist carries. The drawn body is 0.16 µm shorter, because Magic adds that much of the contact heads when it extracts. The leg resistance above is `assora::resarray::leg_ohms` at tt, which follows the kit model: 325 Ω/sq over an effective width of 0.326 µm (the model takes 0.024 µm off a 0.35 µm leg for its width bias and its narrow-width term), a 0.247 µm end correction and one contact head of 345.8 Ω·µm. The switch Ron is the extracted figure of the tt table further down.
+
+The lengths are generator parameters in layout/cells/selector.tcl, and xschem/selector.sch carries the same legs and switches. They were fitted to the amplifier's core (Amplifier, Circuit) with `tclsh study/amplifier/legs.tcl CORNER "L00 L01 L10 L11" CODE GAIN ROUNDS ?I3R?` at each corner with its own servo current. The band ratios move with the corner and with I(M3), so no single fit serves all three corners. The cell's lengths lie within 0.8 % of the geometric mean of the three fitted sets below. The lengths entered the cell with commit 600e793, and the fits were not run again for this page.
+
+| Corner | Bias code | I3R (µA) | 00 (µm) | 01 (µm) | 10 (µm) | 11 (µm) |
+|---|---|---|---|---|---|---|
+| tt | 7 | 17.4 | 22.62 | 5.28 | 2.84 | 0.80 |
+| ss_hot | 16 | 30 | 28.42 | 7.53 | 4.48 | 1.86 |
+| ff_cold | 16 | 10 | 34.02 | 9.43 | 5.38 | 1.86 |
 
 ## Switch type and size
 
 Nodes B and C sit between about 1.3 V and 1.6 V. An nfet_01v8 with its gate at VDD has 0.2 V to 0.5 V of gate drive there against a threshold near 0.74 V, so it does not conduct. A pfet_01v8 with its gate at VSS has 1.3 V to 1.6 V of gate drive, and with its gate at VDD it is off. The switches are therefore pfets with their wells on VDD.
 
-The generator sizes each switch to the smallest even count of 1 µm fingers whose estimated Ron is at most 5% of its leg at tt, with the channel at 1.45 V and the well at 1.8 V (`assora::resarray::size_switches`). The count is even so that both dummies of a row tie to its node B side. With an odd count one dummy ties to the leg side, and an off leg then hangs that dummy's gate and diffusion on node C. Code 11 would otherwise take 11 fingers. A larger share would save node capacitance at the cost of a switch resistance that moves with the corner.
+The generator sizes each switch to the smallest even count of 1 µm fingers whose estimated Ron is at most 5% of its leg at tt, with the channel at 1.45 V and the well at 1.8 V (`assora::resarray::size_switches`). The count is even so that both dummies of a row tie to its node B side. With an odd count one dummy ties to the leg side, and an off leg then hangs that dummy's gate and diffusion on node C. Codes 01 and 11 would otherwise take 13 and 45 fingers. A larger share would save node capacitance at the cost of a switch resistance that moves with the corner.
 
 ## Switch side
 
-The switches can face node B or node C. Node C is the gate of M3, where 10 fF costs 2.6 dB to 3.9 dB of S21, so the side is chosen from the generator's estimate of node C with either choice. The cell script takes the side with the smaller worst estimate over the binding codes 00, 01 and 10, and prints both estimates when it is built (build/log/selector.mag.log).
+The switches can face node B or node C. Node C is the gate of M3, so the side is chosen from the generator's estimate of node C with either choice. The cell script takes the side with the smaller worst estimate over the binding codes 00, 01 and 10, and prints both worst estimates when it is built (build/log/selector.mag.log). A build of the sources of commit ace24ca with `make build/mag/selector.mag` prints 131.7 fF with the switches at C and 71.6 fF with them at B, so the switches face node B.
 
 | Node C at tt (fF) | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| Estimate, switches at C | 50.0 | 52.6 | 56.3 | 67.8 |
-| Estimate, switches at B | 43.9 | 43.4 | 41.8 | 36.7 |
-| Extracted, switches at C | 46.3 | 48.1 | 51.1 | 60.7 |
-| Extracted, switches at B | 40.3 | 40.6 | 39.4 | 35.1 |
+| Estimate, switches at C | 104.31 | 119.55 | 131.69 | 170.11 |
+| Estimate, switches at B | 71.65 | 66.21 | 60.70 | 43.73 |
+| Extracted, switches at B | 71.63 | 66.20 | 60.69 | 43.70 |
 
-The switches face node B. With the switches at C, node C carries the diffusion, the dummy gates and the finger coupling of all four switches. With them at B, node C carries the far contact heads, the far straps and bus, and the bodies of the three off legs.
-
-The estimates are the committed generator's (`assora::resarray::node_caps`). The extracted figures with the switches at B come from the estimate bench of `signoff run signoff/bandamp.toml` on commit 49b9064. The extracted figures with the switches at C come from `signoff sim signoff/bandamp.toml estimate --corner tt` on a build of the same generator with the side forced to c and the schematic changed to match. That build is not committed. Earlier versions of the estimate, before the fringe shielding between wires of one net and the switch coupling terms were added, put the switches at C. The extraction of both choices showed node C 6 fF to 12 fF lower with the switches at B over codes 00 to 10, which the present estimate also finds.
+The estimates per code are `assora::resarray::node_caps` at tt for each side, called from tclsh on commit ace24ca. The extracted row comes from the tt table below. The selector with its switches at C has not been extracted with these legs. With the switches at C, node C carries the bus-side diffusion, dummy gates and wiring of all four switches. With them at B, it carries the far contact heads, straps and bus, and the three off legs with the leg-side diffusion of their switches.
 
 ## Estimate against extraction
 
-The estimate bench (benches/selector/estimate.tcl) simulates the extracted selector and compares it with the generator's estimate code by code. Ron is the drop across the on switch divided by the leg current, with node B at 1.45 V and node C 10 mV lower. C(B) and C(C) are the capacitance at one node at 1 MHz with the other node held at 1.45 V, which includes the on leg as the kit models it and every off leg with the parts it hangs from that node.
+The estimate bench (benches/estimate.tcl) simulates the extracted selector and compares it with the generator's estimate code by code. Ron is the drop across the on switch divided by the leg current, with node B at 1.45 V and node C 10 mV lower. C(B) and C(C) are the capacitance at one node at 1 MHz with the other node held at 1.45 V, which includes the on leg as the kit models it and every off leg with the parts it hangs from that node.
 
-Tables from the estimate bench, `signoff sim signoff/bandamp.toml estimate --corner CORNER` run on 2026-12-23 on commit 74b2ed7 (build/signoff/bandamp.sim.estimate/spec/estimate/CORNER/estimate.md). The extracted figures are the same as in the first build of the cell (commit 49b9064), because the layout has not changed since. The estimates moved when the leg resistance took the kit's effective width.
+The tables come from `signoff sim signoff/bandamp.toml estimate --corner CORNER`, run at each corner on commit ace24ca after `make build/mag/selector.mag build/gds/selector.gds spice extracted` (build/signoff/bandamp.sim.estimate/spec/estimate/CORNER/estimate.md).
 
 tt (27 °C, 1.8 V)
 
 | Code | Ron est. (Ω) | Ron ext. (Ω) | Error | C(B) est. (fF) | C(B) ext. (fF) | Error | C(C) est. (fF) | C(C) ext. (fF) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| 00 | 2637 | 2633 | +0.2 % | 50.03 | 46.30 | +8.1 % | 43.92 | 40.31 | +8.9 % |
-| 01 | 1318 | 1317 | +0.1 % | 52.61 | 48.14 | +9.3 % | 43.37 | 40.64 | +6.7 % |
-| 10 | 879 | 878 | +0.1 % | 56.34 | 51.08 | +10.3 % | 41.78 | 39.41 | +6.0 % |
-| 11 | 439 | 439 | +0.1 % | 67.83 | 60.69 | +11.8 % | 36.65 | 35.08 | +4.5 % |
+| 00 | 1318 | 1317 | +0.1 % | 104.31 | 104.39 | -0.1 % | 71.65 | 71.63 | +0.0 % |
+| 01 | 377 | 376 | +0.1 % | 119.55 | 119.73 | -0.1 % | 66.21 | 66.20 | +0.0 % |
+| 10 | 240 | 239 | +0.1 % | 131.69 | 131.95 | -0.2 % | 60.70 | 60.69 | +0.0 % |
+| 11 | 115 | 114 | +0.1 % | 170.11 | 170.63 | -0.3 % | 43.73 | 43.70 | +0.1 % |
 
 ss_hot (85 °C, 1.62 V, high R and C)
 
 | Code | Ron est. (Ω) | Ron ext. (Ω) | Error | C(B) est. (fF) | C(B) ext. (fF) | Error | C(C) est. (fF) | C(C) ext. (fF) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| 00 | 2811 | 2829 | -0.6 % | 50.56 | 51.28 | -1.4 % | 45.19 | 42.26 | +6.9 % |
-| 01 | 1406 | 1415 | -0.6 % | 52.98 | 53.05 | -0.1 % | 44.89 | 42.78 | +4.9 % |
-| 10 | 937 | 943 | -0.6 % | 56.79 | 56.15 | +1.1 % | 43.30 | 41.50 | +4.3 % |
-| 11 | 469 | 472 | -0.6 % | 68.59 | 66.31 | +3.4 % | 38.12 | 36.92 | +3.2 % |
+| 00 | 1406 | 1414 | -0.6 % | 116.77 | 116.58 | +0.2 % | 76.06 | 75.81 | +0.3 % |
+| 01 | 402 | 404 | -0.6 % | 132.99 | 132.82 | +0.1 % | 70.20 | 69.98 | +0.3 % |
+| 10 | 256 | 257 | -0.6 % | 145.93 | 145.82 | +0.1 % | 64.31 | 64.10 | +0.3 % |
+| 11 | 122 | 123 | -0.6 % | 186.76 | 186.84 | -0.0 % | 46.13 | 45.98 | +0.3 % |
 
 ff_cold (-40 °C, 1.98 V, low R and C)
 
 | Code | Ron est. (Ω) | Ron ext. (Ω) | Error | C(B) est. (fF) | C(B) ext. (fF) | Error | C(C) est. (fF) | C(C) ext. (fF) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| 00 | 2516 | 2471 | +1.8 % | 45.88 | 42.55 | +7.8 % | 41.74 | 38.43 | +8.6 % |
-| 01 | 1258 | 1236 | +1.8 % | 48.39 | 44.39 | +9.0 % | 41.05 | 38.59 | +6.4 % |
-| 10 | 839 | 824 | +1.8 % | 51.82 | 47.11 | +10.0 % | 39.54 | 37.42 | +5.7 % |
-| 11 | 419 | 412 | +1.8 % | 62.36 | 56.00 | +11.4 % | 34.74 | 33.33 | +4.2 % |
+| 00 | 1258 | 1236 | +1.8 % | 95.79 | 95.87 | -0.1 % | 67.59 | 67.59 | +0.0 % |
+| 01 | 359 | 353 | +1.8 % | 109.89 | 110.01 | -0.1 % | 62.54 | 62.54 | +0.0 % |
+| 10 | 229 | 225 | +1.8 % | 121.07 | 121.24 | -0.1 % | 57.39 | 57.38 | +0.0 % |
+| 11 | 109 | 107 | +1.8 % | 156.69 | 156.92 | -0.1 % | 41.52 | 41.50 | +0.0 % |
 
-The run prints estimate.worst_pct = 11.76 (tt) and estimate.ron_worst_pct = 1.82 (ff_cold). Both are stretch rows. Node B at codes 10 and 11 is more than 10% high at tt and ff_cold, and these are listed misses in tests/misses (estimate_selector_tt_cb and estimate_selector_ff_cold_cb). Node C, which sets the switch side, is within 10% at every code and corner.
+Every node capacitance is within 0.3 % of the extraction and every Ron within 1.8 % (ff_cold). The command log prints estimate.ron_worst_pct = 0.14 (tt), 0.63 (ss_hot) and 1.80 (ff_cold). It prints estimate.worst_pct = 2.94 at every corner, and that figure is net B of the wiring sample sample_iso_lvt_min (Primitive library, Parasitic estimates), not the selector. Both are stretch rows with a limit of 10 %.
+
+The same estimate with the first-cut legs (99.3, 29.1, 19.1 and 9.06 µm, with 2, 4, 6 and 12 fingers) is within 0.25 % of the extraction of that layout at every code and corner. That comparison called `assora::resarray::node_caps` from tclsh on commit ace24ca against the extracted figures of commit 49b9064, and the first-cut layout itself was not extracted again.
 
 ## How the estimate is made
 
-The on-resistance uses a fit of Ron·W = a / (Vchannel - Vgate - Vt) + rc with a body-effect threshold, made per corner by benches/selector/calibrate.tcl from ngspice sweeps of a 4-finger pfet_01v8, which writes layout/primitives/switch_model.tcl. The fit is within 1.2% (tt), 1.0% (ss_hot) and 2.2% (ff_cold) of its own sweep points.
+The on-resistance uses a fit of Ron·W = a / (Vchannel - Vgate - Vt) + rc with a body-effect threshold, made per corner by benches/selector/calibrate.tcl from ngspice sweeps of a 4-finger pfet_01v8, which writes layout/primitives/switch_model.tcl. The fit is within 1.2% (tt), 1.0% (ss_hot) and 2.2% (ff_cold) of its own sweep points. These figures and the capacitance figures below are those of the committed switch model, and the calibration was not run again for this page.
 
-The capacitance adds, per net:
+The capacitance (`assora::resarray::node_caps`) adds four parts:
 
-- wiring from Magic's area and perimeter values per layer, with half the fringe removed where two wires of the same net face each other within 3 µm (a three-wire metal2 extraction in Magic showed the substrate fringe of a wire falling to about half with a neighbour 2.6 µm away);
-- junction area and perimeter of every diffusion region, gate overlap per finger terminal, the channel of the on switch, and the gate of each dummy tied to its column, from the same calibration runs at the bias of each corner;
-- wiring coupling per finger between source and drain columns and to the gate strap, fitted to the extracted sample_nfet_16f and sample_pfet_4f rows;
-- the res_high_po body capacitance of the kit model, half at each end, scaled by the cap corner;
-- the extra diffusion that the extracted netlist puts on a net with shorted dummies.
+- The wiring is the capacitance between every pair of nets from the shared wiring model (Primitive library, Parasitic estimates), run on the array inside its p-tap ring with the dummy legs tied to the ring. It is cached per geometry, because the model takes a few seconds on the array.
+- The switch devices (`assora::resarray::row_caps`) carry the junction of every diffusion region, the gate overlap of every finger terminal, the channel of the on switch and the gate of each dummy on the column it is tied to. The figures come from the same calibration runs at the bias of each corner.
+- The res_high_po body capacitance of the kit model is placed half at each end of every leg and scaled by the cap corner.
+- The extra diffusion that the extracted netlist puts on a net with shorted dummies is added as a lump (`assora::resarray::dummy_lump`).
 
-The last term is a property of the extraction, not of the silicon. Magic's netlist gives one shorted dummy of a net the whole diffusion area and perimeter of that net as its source, on top of the share that every device terminal already carries. On node B of this selector that is 6.6 µm² and 61 µm of pfet diffusion, about 9 fF at tt, so the extracted node B is about 9 fF above the drawn one. Node C has no diffusion and is not affected. The estimate follows the extraction here because the extracted netlist is the one that the sign-off simulates.
+Every part counts with the square of the share of the driven node's signal that appears across it. The held node, the supplies and the gate lines carry no signal. An off leg's node moves with the node at its resistor end, so a coupling between two off legs, or between an off leg and that node, counts nothing. The on leg's node carries Rleg / (Rleg + Ron) of the signal on node B and Ron / (Rleg + Ron) of the signal on node C.
 
-The on leg is weighted by where each of its capacitances sits on the resistive path to the held node: a lump at resistance r from the held node counts (r / R)², where R is the whole path.
+The calibration follows three details of the kit's pfet model. The model takes the gate edges out of a terminal's perimeter (pd - W, clamped at zero), and its gate-edge junction is part of the overlap figure, so only the diffusion edges away from a gate count as sidewall. The on leg moves both terminals of its switch, so the channel is calibrated with both terminals driven (0.709 fF/µm per terminal at tt). The model treats the lower terminal as the drain and gives a drain about 0.04 fF more per finger at ss_hot. Junction leakage lifts each leg node a little above node B, so the bus sides are the drains, and the calibration sets the same roles with a 1 µV offset on the held terminal.
+
+The lump is a property of the extraction, not of the silicon. Magic's netlist gives one shorted dummy of a net the whole drawn diffusion of that net as a terminal, and each shorted dummy of the net keeps only one of its two shares. On node B of this selector that is 15.3 µm² and 141 µm of pfet diffusion with eight shorted dummies, and the estimate adds 20.4 fF for it at tt (`assora::resarray::dummy_lump` called from tclsh on commit ace24ca). Node C has no diffusion and is not affected. The estimate follows the extraction here because the extracted netlist is the one that the sign-off simulates.
 
 ## Area
 
-The cell measures 3279 µm² in the same run (selector.area_um2). Most of it is the 99.3 µm leg of code 00 and the space beside the three shorter legs. Folding that leg would cut the area, but every fold adds two contact heads of about 0.7 kΩ each, so it waits for the gyrator study to settle the leg values.
+The cell measures 1848 µm² (selector.area_um2 from `signoff run signoff/bandamp.toml --only lvs` on commit ace24ca, in which LVS passed).
