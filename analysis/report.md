@@ -3,7 +3,7 @@
 
 The gyrator core makes the active inductor at node A. M4 (gate on node A, drain on node B) and I1 load node B with C_B, the selector's Rf leg carries node B to node C, and M3 (gate on node C, source on node A, body on its source) closes the loop back to node A, with R_A setting the loss at node A. This report compares two hand models of Zin at node A with ngspice at tt. The first is equations (8) to (13) of the paper (A Radio Frequency CMOS Band Pass Amplifier Using High-Q Active Inductor Loads with Binary Code for Multi-Band Selecting, section 2). The second is a three-node model of nodes A, B and C that keeps node B, which the equations leave out (Assora architecture, Resonance and tuning, and Design review of the plan, R5).
 
-The figures come from `tclsh analysis/run.tcl` (make analysis) run on 2026-12-23 on commit f42ef49, using ngspice-45 and the kit library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice at tt, 27 °C and 1.8 V. The run folder is build/analysis, and you regenerate this report with the same command.
+The figures come from `tclsh analysis/run.tcl` (make analysis) run on 2026-12-23 on commit e60cb14, using ngspice-45 and the kit library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice at tt, 27 °C and 1.8 V. The run folder is build/analysis, and you regenerate this report with the same command.
 
 ## Bench
 
@@ -22,7 +22,7 @@ With code 00, nodes A, B and C sit at 0.631 V, 1.271 V and 1.271 V. I1 mirrors t
 
 ## Models
 
-Every element comes from the operating point of the same bench. Rf is the on leg's resistance plus 1/gds of its switch. Cgs is the gate capacitance to source and body together, intrinsic and overlap, because both devices have their body on their source. M3's body effect therefore drops out, and gmb3 is listed only to show what is left out.
+Every element comes from the operating point of the same bench. Rf is the on leg's resistance plus 1/gds of its switch. The legs and switches are held at the plan's first cut (99.3, 29.1 and 19.1 µm with 2, 4 and 6 switch fingers), whatever the selector now draws, so that this comparison does not move with the amplifier's leg fit. Cgs is the gate capacitance to source and body together, intrinsic and overlap, because both devices have their body on their source. M3's body effect therefore drops out, and gmb3 is listed only to show what is left out.
 
 The circuit of equations (8) to (11) is G in parallel with C and with Rs in series with L. In the comparison it also has R_A in parallel, because R_A is part of the cell and of the .ac Zin.
 
