@@ -1,17 +1,17 @@
 # Gyrator core
 
-The gyrator turns node A of the amplifier into a parallel resonator. M4 (gate A, drain B) and M3 (gate C, source A, in an isolated p-well with its body on its source) form the loop, I1 feeds node B, the selector places one Rf leg between node B and node C, and R_A shunts node A to VRA. This page gives the first-cut sizes from the sizing study at the worst corners, and the figures that are met and not met with them. The schematic and the selector keep the plan's first cut for now. The sizes below meet the headroom gate and the trim reach but fail the |Z_A| window and Re(Y_A) > 0, and they shrink C_B to the smallest MIM, against the plan's intent for C_B (R5), so they wait for that review before they go into xschem/gyrator.sch and the selector's legs.
+The gyrator turns node A of the amplifier into a parallel resonator. M4 (gate A, drain B) and M3 (gate C, source A, in an isolated p-well with its body on its source) form the loop, I1 feeds node B, the selector places one Rf leg between node B and node C, and R_A shunts node A to VRA. This page gives the first-cut sizes from the sizing study at the worst corners, and the figures that are met and not met with them. The study core (xschem/gyrator.sch) keeps the plan's first cut. The amplifier has since taken its own gyrator sizes and refitted the selector's legs (Amplifier, Circuit), and the hand analysis holds the first-cut legs, so the figures on this page describe the study core only. The sizes below meet the headroom gate and the trim reach but fail the |Z_A| window and Re(Y_A) > 0, and they shrink C_B to the smallest MIM, against the plan's intent for C_B (R5), so they wait for that review before they go into xschem/gyrator.sch and the selector's legs.
 
 ## Proposed sizes
 
-| Part | In the schematic now | First cut |
+| Part | In the study core | First cut |
 |---|---|---|
 | M3 | nfet_01v8_lvt W 20 µm, L 0.15 µm, nf 4 | nfet_01v8_lvt W 30 µm, L 0.15 µm, nf 4 |
 | M4 | nfet_01v8_lvt W 20 µm, L 0.15 µm, nf 4 | nfet_01v8_lvt W 40 µm, L 0.15 µm, nf 4 |
 | I1 (M5) | pfet_01v8 W 20 µm, L 0.5 µm, nf 4 | pfet_01v8 W 40 µm, L 0.2 µm, nf 8 |
 | C_B | cap_mim_m3_1 10 µm × 10 µm | cap_mim_m3_1 1 µm × 1 µm (2.06 fF) |
 | R_A | res_high_po_0p69 L 1 µm (997 Ω at tt) | unchanged |
-| Leg 00 | 99.3 µm | 24.87 µm |
+| Leg 00 | 99.3 µm (the selector now draws 28.03 µm) | 24.87 µm |
 | Leg 01 | 29.1 µm | 4.23 µm |
 | Leg 10 | 19.1 µm | 1.48 µm |
 | Leg 11 | 9.06 µm | not sized (kept at 9.06 µm in the study) |
@@ -138,11 +138,11 @@ Node C carries the selector's far end and the gate of M3.
 
 | Part | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Selector at node C, codes 00 to 10 (fF) | 39.4 to 40.6 | 41.5 to 42.8 | 37.4 to 38.6 | Band selector, Estimate against extraction (extracted, present legs) |
+| Selector at node C, codes 00 to 10 (fF) | 39.4 to 40.6 | 41.5 to 42.8 | 37.4 to 38.6 | extracted selector with the first-cut legs (commit 49b9064, the estimate bench) |
 | Cgg of M3 (fF) | 19.99 | 19.82 | 20.36 | `.op` of run `tclsh study/gyrator/corners.tcl 3`, 2026-12-23, at 200 µA |
 | of which Cgs of M3, to node A (fF) | 16.09 | 15.66 | 16.99 | same run |
 
-Node C therefore holds about 60 fF at tt with the first-cut M3, a third of it from M3. The selector figure belongs to the present legs. The proposed legs are much shorter, so the off-leg bodies on node C shrink and the generator's estimate must be taken again with the new legs. Cgs of M3 is partly bootstrapped by node A, so it does not load node C as a grounded capacitor would.
+Node C therefore holds about 60 fF at tt with the first-cut M3, a third of it from M3. The selector figure belongs to the first-cut legs, and Band selector gives node C for the refitted legs. The proposed legs are much shorter, so the off-leg bodies on node C shrink and the generator's estimate must be taken again with the new legs. Cgs of M3 is partly bootstrapped by node A, so it does not load node C as a grounded capacitor would.
 
 ## Targets not met
 
