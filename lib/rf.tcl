@@ -384,20 +384,26 @@ proc rf::noise_powers {table f} {
     return $powers
 }
 
+# device powers with the source and the load named in them
+proc rf::named_powers {table source load f} {
+    set powers [noise_powers $table $f]
+    foreach device [list [string tolower $source] [string tolower $load]] {
+        if {$device ne "" && ![dict exists $powers $device]} {
+            error "rf: no noise from device $device in the table"
+        }
+    }
+    return $powers
+}
+
 # split F-1 into shares of every device but the source and the load
 #
 # Each share is the device's output noise power over the source's. The
 # source resistor must be noisy and at 290 K, for example with dtemp=-10.15
 # at the default 27 C. Give an empty load when there is none.
 proc rf::noise_shares {table source load f} {
-    set powers [noise_powers $table $f]
+    set powers [named_powers $table $source $load $f]
     set source [string tolower $source]
     set load [string tolower $load]
-    foreach device [list $source $load] {
-        if {$device ne "" && ![dict exists $powers $device]} {
-            error "rf: no noise from device $device in the table"
-        }
-    }
     set reference [dict get $powers $source]
     if {$reference <= 0} {
         error "rf: source noise $reference is not positive"
@@ -413,21 +419,15 @@ proc rf::noise_shares {table source load f} {
 
 # compute the noise figure in dB from a noise1 table
 proc rf::noise_figure {table source load f} {
-    set powers [noise_powers $table $f]
-    set source [string tolower $source]
+    set powers [named_powers $table $source $load $f]
     set load [string tolower $load]
-    foreach device [list $source $load] {
-        if {$device ne "" && ![dict exists $powers $device]} {
-            error "rf: no noise from device $device in the table"
-        }
-    }
     set total 0.0
     dict for {device power} $powers {
         if {$device ne $load} {
             set total [expr {$total + $power}]
         }
     }
-    return [nf_db $total [dict get $powers $source]]
+    return [nf_db $total [dict get $powers [string tolower $source]]]
 }
 
 # compare the ringing late and early after a kick

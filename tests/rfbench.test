@@ -89,8 +89,11 @@ test rfbench_bias_deck_points {
 # 27 C, 4.63 dB. Q = R / (2 pi fc L) = 26.46, so the ringing 30 ns on is
 # exp(-pi fc 30 ns / Q) = 0.0138 of its start, counted from the end of the
 # 1 ns kick.
-set known [dict create name tt vdd 1.8 temp 27 header [file normalize $cases/header.spice] \
-    netlist [file normalize $cases/fake_bandamp.spice]]
+set header [file join $work header.spice]
+set out [open $header w]
+puts $out [spice::corner_header tt nom nom]
+close $out
+set known [dict create name tt vdd 1.8 temp 27 header $header netlist [file normalize $cases/fake_bandamp.spice]]
 puts "running the known cell through the rf testbench"
 flush stdout
 set evaluated [rfbench::evaluate $known $work 16 1]

@@ -20,6 +20,13 @@ namespace eval rfbench {
 
     # nodes inside the cell, as the schematic netlist names them
     variable node_a xdut.xamp.a
+
+    # corners of the project's own studies: process, res, cap, temp, vdd
+    variable corners {
+        tt      {tt nom nom 27 1.8}
+        ss_hot  {ss high high 85 1.62}
+        ff_cold {ff low low -40 1.98}
+    }
 }
 
 source [file join $rfbench::root lib spice.tcl]
@@ -118,6 +125,25 @@ proc rfbench::magnitudes {table vector scale} {
     set re [rf::column $table $vector.re]
     set im [rf::column $table $vector.im]
     return [lmap x $re y $im {expr {$scale * hypot($x, $y)}}]
+}
+
+# corner dict of a study run, with its model header written into the run folder
+proc rfbench::study_corner {name work {netlist ""}} {
+    variable corners
+    variable root
+    if {![dict exists $corners $name]} {
+        error "rf: unknown corner '$name'"
+    }
+    lassign [dict get $corners $name] process res cap temp vdd
+    file mkdir $work
+    set header [file join $work header.spice]
+    set out [open $header w]
+    puts $out [spice::corner_header $process $res $cap]
+    close $out
+    if {$netlist eq ""} {
+        set netlist [file join $root build spice bandamp.spice]
+    }
+    return [dict create name $name vdd $vdd temp $temp header $header netlist $netlist]
 }
 
 # corner dict from signoff's environment

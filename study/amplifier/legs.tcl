@@ -6,12 +6,6 @@ source [file join [file dirname [info script]] .. .. layout primitives resarray.
 namespace eval legs {
     variable targets {00 0.9e9 01 1.5e9 10 1.8e9 11 2.4e9}
 
-    # name process res cap temp vdd
-    variable corners {
-        tt      {tt nom nom 27 1.8}
-        ss_hot  {ss high high 85 1.62}
-        ff_cold {ff low low -40 1.98}
-    }
 }
 
 # netlist with the selector's legs and the generator's switch sizes
@@ -39,15 +33,8 @@ proc legs::centres {corner work bias gain} {
 # fit every leg to its target by a secant on log length
 proc legs::fit {name lengths bias gain rounds} {
     variable targets
-    variable corners
-    lassign [dict get $corners $name] process res cap temp vdd
     set work [file join $rfbench::root build study amplifier legs $name]
-    file mkdir $work
-    set header [file join $work header.spice]
-    set out [open $header w]
-    puts $out [spice::corner_header $process $res $cap]
-    close $out
-    set corner [dict create name $name vdd $vdd temp $temp header $header netlist [file join $work cells.spice]]
+    set corner [rfbench::study_corner $name $work [file join $work cells.spice]]
     set previous {}
     for {set round 1} {$round <= $rounds} {incr round} {
         set fingers [netlist $lengths [dict get $corner netlist]]

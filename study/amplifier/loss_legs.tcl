@@ -1,15 +1,10 @@
 # Loss-trim legs with their switches at each corner
-source [file join [file dirname [info script]] .. .. lib spice.tcl]
+source [file join [file dirname [info script]] .. .. benches rf bench.tcl]
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-set corners {
-    tt      {tt nom nom 27 1.8}
-    ss_hot  {ss high high 85 1.62}
-    ff_cold {ff low low -40 1.98}
-}
+set root $rfbench::root
 
 # resistance of each leg behind C_RA, from the real part of the cell's impedance at 1 GHz
-foreach {name settings} $corners {
+foreach {name settings} $rfbench::corners {
     lassign $settings process res cap temp vdd
     set work [file join $root build study amplifier loss_legs $name]
     file mkdir $work

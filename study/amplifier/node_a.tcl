@@ -5,12 +5,6 @@ foreach name {wiring draw mosrow guardring mimcap} {
 }
 
 namespace eval nodea {
-    # name process res cap temp vdd
-    variable corners {
-        tt      {tt nom nom 27 1.8}
-        ss_hot  {ss high high 85 1.62}
-        ff_cold {ff low low -40 1.98}
-    }
 
     # Terminals on node A as the generators would draw them: what, call, net.
     # mosrow has no pfet_01v8_lvt, so Mp's row is estimated as pfet_01v8 of
@@ -85,15 +79,8 @@ proc nodea::device_capacitance {corner work bias gain} {
 if {[info exists argv0] && [file tail $argv0] eq "node_a.tcl"} {
     # codes per corner as the rf testbench chose them
     lassign $argv name bias gain
-    lassign [dict get $nodea::corners $name] process res cap temp vdd
     set work [file join $rfbench::root build study amplifier node_a $name]
-    file mkdir $work
-    set header [file join $work header.spice]
-    set out [open $header w]
-    puts $out [spice::corner_header $process $res $cap]
-    close $out
-    set corner [dict create name $name vdd $vdd temp $temp header $header \
-        netlist [file join $rfbench::root build spice bandamp.spice]]
+    set corner [rfbench::study_corner $name $work]
     foreach band {00 01 10} {
         lassign [nodea::slope_capacitance $corner $work $bias $gain $band] fc farads
         puts [format "node_a: %s band %s fc %.3f GHz C_A %.1f fF from the schematic" $name $band [expr {$fc / 1e9}] [expr {$farads * 1e15}]]

@@ -3,11 +3,6 @@ source [file join [file dirname [info script]] .. .. benches rf bench.tcl]
 source [file join [file dirname [info script]] .. gyrator bench.tcl]
 
 namespace eval noise {
-    variable corners {
-        tt     {tt nom nom 27 1.8}
-        ss_hot {ss high high 85 1.62}
-    }
-
     # sizes of Mp, of M1 with its reference and of M2 per attempt, instance {key value ...}
     variable attempts {
         1 {XMP {model pfet_01v8 L 0.5 W 240 nf 24} XM1 {L 0.3 W 240 nf 24} XM1R {L 0.3 W 10 nf 1} XM2 {L 0.3 W 240 nf 20}}
@@ -41,16 +36,9 @@ proc noise::netlist {attempt path} {
 
 # trim, then the noise figure of every band
 proc noise::run {attempt name} {
-    variable corners
-    lassign [dict get $corners $name] process res cap temp vdd
     set work [file join $rfbench::root build study amplifier noise$attempt $name]
     file mkdir $work
-    set header [file join $work header.spice]
-    set out [open $header w]
-    puts $out [spice::corner_header $process $res $cap]
-    close $out
-    set corner [dict create name $name vdd $vdd temp $temp header $header \
-        netlist [netlist $attempt [file join $work cells.spice]]]
+    set corner [rfbench::study_corner $name $work [netlist $attempt [file join $work cells.spice]]]
 
     # trim without the kick, then measure at the centres
     set result [trim::search [list rfbench::evaluate $corner $work] {apply {{gain bias} {return 1}}}]

@@ -2,12 +2,6 @@
 source [file join [file dirname [info script]] .. .. benches rf bench.tcl]
 
 namespace eval stability {
-    # name process res cap temp vdd
-    variable corners {
-        tt      {tt nom nom 27 1.8}
-        ss_hot  {ss high high 85 1.62}
-        ff_cold {ff low low -40 1.98}
-    }
 }
 
 # least Re(Y_A) from 0.1 GHz to 10 GHz at every bias code and band, one gain code
@@ -44,15 +38,8 @@ proc stability::sweep {corner work gain} {
 
 if {[info exists argv0] && [file tail $argv0] eq "stability.tcl"} {
     set name [lindex $argv 0]
-    lassign [dict get $stability::corners $name] process res cap temp vdd
     set work [file join $rfbench::root build study amplifier stability $name]
-    file mkdir $work
-    set header [file join $work header.spice]
-    set out [open $header w]
-    puts $out [spice::corner_header $process $res $cap]
-    close $out
-    set corner [dict create name $name vdd $vdd temp $temp header $header \
-        netlist [file join $rfbench::root build spice bandamp.spice]]
+    set corner [rfbench::study_corner $name $work]
     foreach gain {0 1 2 3} {
         set least [stability::sweep $corner $work $gain]
         set positive {}

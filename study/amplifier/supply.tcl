@@ -2,12 +2,6 @@
 source [file join [file dirname [info script]] .. .. benches rf bench.tcl]
 
 namespace eval supply {
-    # name process res cap temp vdd
-    variable corners {
-        tt      {tt nom nom 27 1.8}
-        ss_hot  {ss high high 85 1.62}
-        ff_cold {ff low low -40 1.98}
-    }
 
     # branch, instance, model
     variable branches {
@@ -24,15 +18,8 @@ namespace eval supply {
 
 if {[info exists argv0] && [file tail $argv0] eq "supply.tcl"} {
     lassign $argv name bias gain
-    lassign [dict get $supply::corners $name] process res cap temp vdd
     set work [file join $rfbench::root build study amplifier supply $name]
-    file mkdir $work
-    set header [file join $work header.spice]
-    set out [open $header w]
-    puts $out [spice::corner_header $process $res $cap]
-    close $out
-    set corner [dict create name $name vdd $vdd temp $temp header $header \
-        netlist [file join $rfbench::root build spice bandamp.spice]]
+    set corner [rfbench::study_corner $name $work]
     set lines [rfbench::testbench $corner $bias $gain 00 nodes]
     lappend lines .control op "echo \"idd = \$&i(vdd)\""
     set index 0
