@@ -175,3 +175,10 @@ test rfbench_known_compression_gain {
     set v2 [rf::fundamental [rf::column $table time] [rf::column $table v(p2)] [dict get $sp 01 fc] 20]
     expr {abs(20 * log10(2 * $v2 / $amplitude) - [dict get $sp 01 s21]) < 0.03}
 }
+
+# study corners
+test rfbench_study_corner {
+    set corner [rfbench::study_corner ss_hot $work/study]
+    list [dict get $corner vdd] [dict get $corner temp] [file exists [dict get $corner header]] [file tail [dict get $corner netlist]]
+} {1.62 85 1 bandamp.spice}
+test_error rfbench_study_corner_unknown { rfbench::study_corner nokit $work/study } "*unknown corner 'nokit'*"
