@@ -114,9 +114,14 @@ test rfbench_known_nf { near [dict get $at 10 nf] 4.631 0.01 }
 # the unit buffer behind 50 ohm into the 50 ohm load halves node A
 test rfbench_known_follower { expr {abs([dict get $at 00 follower] - 20 * log10(0.5)) < 0.01} }
 test rfbench_known_share_rp { near [dict get $at 10 shares r.xdut.xamp.rp] [expr {4 * 300.15 / 290 / 5.0}] 0.02 }
+# every reference current flows from VDD in the known cell, so the supply is
+# their sum, to the six digits that ngspice echoes
 test rfbench_known_supply {
-    # the bench pushes 54 + 48 + 12 uA into resistors to VSS, the rest flows back out of VDD's node
-    expr {[dict get $at 00 idd] > 0 && [dict get $at 00 idd] < 1e-3}
+    set sum 0.0
+    foreach {pin amps direction} $rfbench::pins {
+        set sum [expr {$sum + ($pin eq "I3R" ? [rfbench::i3r 16] : $amps)}]
+    }
+    near [dict get $at 00 idd] $sum 1e-5
 }
 set kicks [rfbench::kicks $known $work 16 1 nodes]
 test rfbench_known_kick { near [dict get $kicks 00] 0.01376 0.05 }
