@@ -44,7 +44,6 @@ proc rfbench::setting {name} {
 
 # reference current of the servo at one bias code
 proc rfbench::i3r {bias} {
-    variable pins
     return [expr {[dict get [pin_table] I3R] * [trim::ratio $bias]}]
 }
 

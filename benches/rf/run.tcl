@@ -8,12 +8,9 @@ file mkdir $work
 
 # trim: bias code and gain code
 set evaluate [list rfbench::evaluate $corner $work]
-set safety [dict create]
 proc safe {corner work gain bias} {
-    global safety
     set ratios [rfbench::kicks $corner $work $bias $gain nodes]
     set worst [tcl::mathfunc::max {*}[dict values $ratios]]
-    dict set safety $gain $worst
     puts [format "rf: kick ratio %.3g at gain code %d, bias code %d" $worst $gain $bias]
     return [expr {$worst < 0.1}]
 }
