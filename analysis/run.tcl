@@ -3,6 +3,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source lib/spice.tcl
 source analysis/gyrator.tcl
+source study/gyrator/bench.tcl
 
 set work build/analysis
 set netlist build/spice/gyrator.spice
@@ -22,25 +23,9 @@ close $in
 # The selector's legs follow the amplifier's leg fit, so the analysis sets its
 # own three Rf values and their switches, to keep the comparison the same
 # study of the core whatever the selector draws.
-set first_cut {XR0 {L 99.3} XM0 {W 2 nf 2} XR1 {L 29.1} XM1 {W 4 nf 4} XR2 {L 19.1} XM2 {W 6 nf 6} XR3 {L 9.06} XM3 {W 12 nf 12}}
-set lines {}
-set inside 0
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\.subckt\s+selector\M} $line]} {
-        set inside 1
-    } elseif {[regexp -nocase {^\.ends} $line]} {
-        set inside 0
-    } elseif {$inside && [dict exists $first_cut [lindex $line 0]]} {
-        dict for {key value} [dict get $first_cut [lindex $line 0]] {
-            if {![regsub "\\m$key=\\S+" $line "$key=$value" line]} {
-                puts stderr "analysis: [lindex $line 0] in the selector has no $key"
-                exit 1
-            }
-        }
-    }
-    lappend lines $line
+dict for {instance values} {XR0 {L 99.3} XM0 {W 2 nf 2} XR1 {L 29.1} XM1 {W 4 nf 4} XR2 {L 19.1} XM2 {W 6 nf 6} XR3 {L 9.06} XM3 {W 12 nf 12}} {
+    set text [study::set_params $text selector $instance $values]
 }
-set text [join $lines \n]
 set mim [dict get [gyrator::roles [gyrator::flatten [gyrator::parse_netlist $text] gyrator]] cb params]
 set width [dict get $mim w]
 set length [dict get $mim l]

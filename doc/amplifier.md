@@ -28,7 +28,7 @@ The six reference currents are ideal sources in the testbenches (benches/rf/benc
 |---|---|---|
 | M1, current sink at RFIN | nfet_01v8 mirror | 80/0.5 µm nf 8 from 3.33/0.5 µm, 2 pF MIM on the gate |
 | M2, common-gate device | nfet_01v8 | 300/0.3 µm nf 25 |
-| M2 gate bias | nfet_01v8 replica 6/0.3 µm on res_high_po 0.35 × 11.5 µm | gate at about 1.0 V, RFIN at about 0.3 V, 2 pF MIM on the gate |
+| M2 gate bias | nfet_01v8 replica 6/0.3 µm on res_high_po 0.35 × 11.5 µm | 2 pF MIM on the gate |
 | Mp, feed of node A | pfet_01v8_lvt | 240/3 µm nf 24, gate on the servo output with 0.8 pF to VDD |
 | M3, gyrator follower | nfet_01v8_lvt, body on node A | 30/0.15 µm nf 10 |
 | M4, gyrator common source | nfet_01v8_lvt | 60/0.15 µm nf 6 |
@@ -65,7 +65,7 @@ Every deck of the rf and bias testbenches sets `.options pivrel=1e-2`. With ngsp
 
 The bias testbench (benches/bias.tcl, bench bias) runs .op at bias codes 0 and 31 and every gain code and prints the least VDS - VDSAT over 26 analog transistors (the switches and logic are left out), I(M3) at the nominal I3R, and the servo's response to a 10% step of I3R. Its 40 mismatch samples at tt give the spread of I(M3).
 
-One run of `signoff sim signoff/bandamp.toml rf` takes about 100 s a corner with the three corners in parallel on 8 cores, and the bias testbench about 60 s with its 40 samples.
+In CI's `signoff run` of commit 02e3487 on 8 cores, the spec group, which runs the rf testbench at the three corners in parallel and the bias testbench with its 40 samples, took 154 s, and the faults group, mostly the cg_half_width rerun of the rf testbench, took 284 s.
 
 ## Results per corner
 
