@@ -3,7 +3,7 @@
 
 The gyrator core makes the active inductor at node A. M4 (gate on node A, drain on node B) and I1 load node B with C_B, the selector's Rf leg carries node B to node C, and M3 (gate on node C, source on node A, body on its source) closes the loop back to node A, with R_A setting the loss at node A. This report compares two hand models of Zin at node A with ngspice at tt. The first is equations (8) to (13) of the paper (A Radio Frequency CMOS Band Pass Amplifier Using High-Q Active Inductor Loads with Binary Code for Multi-Band Selecting, section 2). The second is a three-node model of nodes A, B and C that keeps node B, which the equations leave out (Assora architecture, Resonance and tuning, and Design review of the plan, R5).
 
-The figures come from `tclsh analysis/run.tcl` (make analysis) run on 2026-12-23 on commit e60cb14, using ngspice-45 and the kit library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice at tt, 27 °C and 1.8 V. The run folder is build/analysis, and you regenerate this report with the same command.
+The figures come from `tclsh analysis/run.tcl` (make analysis) run on 2026-12-23 on commit 2fa688b, using ngspice-45 and the kit library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice at tt, 27 °C and 1.8 V. The run folder is build/analysis, and you regenerate this report with the same command.
 
 ## Bench
 
