@@ -19,7 +19,7 @@ Findings of the plan review
      - critical
      - The current law at node A makes I(M3) the small difference I(M1) - I(Mp) of two currents near 1.5 mA and 1.3 mA. M1 at a VDS of about 0.3 V against its diode at 0.8 V ran 7 to 9.5% low, which left I(M3) at 36 to 118 µA instead of 200 µA. With M1 at 60/1 µm, M3 turned off.
      - A slow servo drives Mp's gate so that a replica of M3 carries the reference current. Its pole lies well below 0.5 GHz, and the servo is part of the reference cell.
-     - The servo compares a two-finger replica of M3 with node A and drives Mp (Amplifier, Circuit). The bias testbench (bench bias) prints i3_ua at the nominal reference, 176 µA, 187 µA and 169 µA at tt, ss_hot and ff_cold, and the servo's step response, which settles to 1% in 0.35 µs to 0.50 µs without overshoot. Its 40 mismatch samples give i3_spread = 12.8%, above the 5% stretch limit, after four recorded attempts (Amplifier, Servo current spread). The crossings were not run (pending row ``unbuilt:study:crossings``), and the loop gain was not measured by .ac.
+     - The servo compares a two-finger replica of M3 with node A and drives Mp (Amplifier, Circuit). The bias testbench (bench bias) prints i3_ua at the nominal reference, 176 µA, 187 µA and 169 µA at tt, ss_hot and ff_cold (``signoff sim signoff/bandamp.toml bias`` on commit b49436d), and the servo's step response, which settles to 1% in 0.35 µs to 0.50 µs without overshoot. Its 40 mismatch samples give i3_spread = 12.8%, above the 5% stretch limit, after four recorded attempts (Amplifier, Servo current spread). The crossings were not run (pending row ``unbuilt:study:crossings``), and the loop gain was not measured by .ac.
    * - R2
      - critical
      - A trim of I1 alone moved fc by only 1.8 to 14% over its range, because gm4 and gds4 rise together in (1 + Rf gds4). The extreme corners need about ±22%, so fc_00 fails at both whatever code is chosen.

@@ -42,7 +42,7 @@ The six reference currents are ideal sources in the testbenches (benches/rf/benc
 | follower input | coupling cap and gate bias | 22 × 22 µm MIM, res_high_po 0.35 × 20 µm to a 36 µm res_high_po and diode stack |
 | R_out | res_generic_po | 10/1.66 µm (about 8 Ω) |
 
-The servo compares the source of a two-finger replica of M3, which carries I3R times two at its own source node AR with its gate on node B, against node A. When I(M3) is low, VGS3 is below the replica's, node A sits above AR, and the servo raises the gate of Mp so that less of M1's current is fed into node A and more flows through M3. The replica's drain is at VDD like M3's, because a diode-connected replica with a drain at VGS tracked M3 by a different ratio at each corner (DIBL at L = 0.15 µm). The OTA is a symmetrical one, because the gate of Mp must swing from about 0.6 V (ss_hot, lowest bias code) to above 1.3 V (ff_cold, highest code), above the tail of a five-transistor stage. Mp and the servo pair are low-threshold pfets for the same headroom.
+The servo compares the source of a two-finger replica of M3, which carries I3R times two at its own source node AR with its gate on node B, against node A. When I(M3) is low, VGS3 is below the replica's, node A sits above AR, and the servo raises the gate of Mp so that less of M1's current is fed into node A and more flows through M3. The replica's drain is at VDD like M3's, because a diode-connected replica with a drain at VGS tracked M3 by a different ratio at each corner (DIBL at L = 0.15 µm). The OTA is a symmetrical one, because over the corners and bias codes the gate of Mp must swing above the tail node of a five-transistor stage, where that stage's output device leaves saturation (seen at ff_cold and the highest bias code with the first five-transistor servo). Mp and the servo pair are low-threshold pfets for the same headroom.
 
 The primitive library does not draw pfet_01v8_lvt yet (mosrow knows nfet_01v8, nfet_01v8_lvt and pfet_01v8), so the layout of Mp and of the servo pair needs that device added first.
 
