@@ -2,42 +2,62 @@
 source [file join [file dirname [info script]] rf bench.tcl]
 
 namespace eval biasbench {
-    # transistors that must stay in saturation, by instance in the amplifier
+    # transistors that must stay in saturation, by instance in the bandamp
     variable devices {
-        xm1 nfet_01v8 xm1r nfet_01v8 xm2 nfet_01v8 xm2r nfet_01v8
-        xmp pfet_01v8_lvt xm3 nfet_01v8_lvt xm4 nfet_01v8_lvt xm5 pfet_01v8 xm5r pfet_01v8
-        xm3r nfet_01v8_lvt xmk nfet_01v8 xmkr nfet_01v8 xmt pfet_01v8
-        xme1 pfet_01v8_lvt xme2 pfet_01v8_lvt xmn1 nfet_01v8 xmn2 nfet_01v8
-        xmn3 nfet_01v8 xmn4 nfet_01v8 xmq1 pfet_01v8 xmq2 pfet_01v8
-        xm6 nfet_01v8 xm7 nfet_01v8 xms pfet_01v8 xmsr pfet_01v8 xm7r nfet_01v8
+        xamp.xm1 nfet_01v8 xamp.xm1r nfet_01v8 xamp.xm2 nfet_01v8 xamp.xm2r nfet_01v8
+        xamp.xmp pfet_01v8_lvt xamp.xm3 nfet_01v8_lvt xamp.xm4 nfet_01v8_lvt
+        xamp.xm5 pfet_01v8 xamp.xm5r pfet_01v8
+        xamp.xm3r nfet_01v8_lvt xamp.xmk nfet_01v8 xamp.xmkr nfet_01v8 xamp.xmt pfet_01v8
+        xamp.xme1 pfet_01v8_lvt xamp.xme2 pfet_01v8_lvt xamp.xmn1 nfet_01v8 xamp.xmn2 nfet_01v8
+        xamp.xmn3 nfet_01v8 xamp.xmn4 nfet_01v8 xamp.xmq1 pfet_01v8 xamp.xmq2 pfet_01v8
+        xamp.xm6 nfet_01v8 xamp.xm7 nfet_01v8 xamp.xms pfet_01v8 xamp.xmsr pfet_01v8 xamp.xm7r nfet_01v8
+        xref.xmn1 nfet_01v8 xref.xmn2 nfet_01v8 xref.xmp1 pfet_01v8 xref.xmp2 pfet_01v8
+        xref.xmlcg pfet_01v8 xref.xmlg2 pfet_01v8 xref.xmlbs pfet_01v8
+        xref.xmlp1 nfet_01v8 xref.xmlsf nfet_01v8
+        xref.xmt0 nfet_01v8 xref.xmd2 pfet_01v8 xref.xmb pfet_01v8
+    }
+
+    # trim legs, on at the highest bias code only
+    variable trim_legs {
+        xref.xmt1 nfet_01v8 xref.xmt2 nfet_01v8 xref.xmt3 nfet_01v8
+        xref.xml0 pfet_01v8 xref.xml1 pfet_01v8 xref.xml2 pfet_01v8
     }
     variable lowest 0
     variable highest 31
+
+    # bias code of I(M3) for the mismatch samples, the code the trim routine picks at tt
+    variable nominal 11
 }
 
-# device vector of one amplifier transistor
+# device vector of one bandamp transistor
 proc biasbench::vector {instance model quantity} {
-    return "@m.xdut.xamp.$instance.msky130_fd_pr__$model\[$quantity\]"
+    return "@m.xdut.$instance.msky130_fd_pr__$model\[$quantity\]"
 }
 
 # operating points at the lowest and highest bias codes, every gain code
 proc biasbench::deck {corner} {
     variable devices
+    variable trim_legs
     variable lowest
     variable highest
-    set lines [rfbench::testbench $corner $lowest 0 00 nodes]
+    variable nominal
+    set vdd [dict get $corner vdd]
+    set lines [rfbench::testbench $corner $nominal 0 00 nodes]
     lappend lines .control
 
-    # nominal reference current first, for I(M3)
-    lappend lines "alter ii3r dc = [dict get [rfbench::pin_table] I3R]" "op"
-    lappend lines "echo \"i3_ua = \$&[vector xm3 nfet_01v8_lvt id]\"" "destroy all"
+    # I(M3) at the nominal code first
+    lappend lines "op"
+    lappend lines "echo \"i3_ua = \$&[vector xamp.xm3 nfet_01v8_lvt id]\"" "destroy all"
     foreach bias [list $lowest $highest] {
+        set checked $devices
+        if {$bias == $highest} {
+            lappend checked {*}$trim_legs
+        }
         foreach gain {0 1 2 3} {
             set bits [rfbench::gain_bits $gain]
-            set vdd [dict get $corner vdd]
-            lappend lines "alter ii3r dc = [rfbench::i3r $bias]" \
+            lappend lines {*}[rfbench::set_trim $bias $vdd] \
                 "alter vgain1 dc = [rfbench::level $bits 0 $vdd]" "alter vgain0 dc = [rfbench::level $bits 1 $vdd]" "op"
-            foreach {instance model} $devices {
+            foreach {instance model} $checked {
                 set vds [vector $instance $model vds]
                 set vdsat [vector $instance $model vdsat]
                 lappend lines "let margin = abs($vds) - abs($vdsat)" \
@@ -70,19 +90,19 @@ proc biasbench::headroom {output} {
     return $least
 }
 
-# servo step: I3R steps up by a tenth at 1 us, I(M3) is read until 8 us
+# servo step: the bias code steps from 16 to 18 (TRIM1 rises, I3R up by
+# 2/19) at 1 us, and I(M3) is read until 8 us
 proc biasbench::step_deck {corner} {
+    set vdd [dict get $corner vdd]
     set lines [rfbench::testbench $corner 16 0 00 nodes]
-    set low [rfbench::i3r 16]
-    set high [expr {1.1 * $low}]
-    set index [lsearch -regexp $lines {^ii3r }]
+    set index [lsearch -regexp $lines {^vtrim1 }]
     if {$index < 0} {
-        error "bias: the testbench has no ii3r source"
+        error "bias: the testbench has no vtrim1 source"
     }
-    set lines [lreplace $lines $index $index [format "ii3r vdd i3r pwl(0 %.6g 1u %.6g 1.01u %.6g)" $low $low $high]]
+    set lines [lreplace $lines $index $index "vtrim1 trim1 0 pwl(0 0 1u 0 1.01u $vdd)"]
     lappend lines .control "set wr_singlescale" "set wr_vecnames" \
-        "save [vector xm3 nfet_01v8_lvt id]" "tran 2n 8u 0 5n" \
-        "wrdata step.txt [vector xm3 nfet_01v8_lvt id]" .endc
+        "save [vector xamp.xm3 nfet_01v8_lvt id]" "tran 2n 8u 0 5n" \
+        "wrdata step.txt [vector xamp.xm3 nfet_01v8_lvt id]" .endc
     return $lines
 }
 
@@ -148,7 +168,7 @@ if {[info exists argv0] && [file tail $argv0] eq "bias.tcl"} {
     }
     rfbench::simulate $work step [biasbench::step_deck $corner]
     set table [rf::read_table [file join $work step.txt]]
-    set vector [string tolower [biasbench::vector xm3 nfet_01v8_lvt id]]
+    set vector [string tolower [biasbench::vector xamp.xm3 nfet_01v8_lvt id]]
     set response [biasbench::step_response [rf::column $table time] [rf::column $table $vector] 1e-6]
     puts [format "servo_overshoot_pct = %.2f" [dict get $response overshoot_pct]]
     puts [format "servo_settle_us = %.3f" [expr {1e6 * [dict get $response settle_s]}]]

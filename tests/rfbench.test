@@ -23,13 +23,13 @@ test rfbench_level_low { rfbench::level 10 1 1.8 } 0
 test rfbench_level_other_order { list [rfbench::level 01 0 1.62] [rfbench::level 01 1 1.62] } {0 1.62}
 test rfbench_gain_bits { lmap gain {0 1 2 3} {rfbench::gain_bits $gain} } {00 01 10 11}
 
-# reference currents of the servo follow the trim table
-test rfbench_i3r_ends {
-    set table [rfbench::pin_table]
-    list [near [rfbench::i3r 0] [expr {0.7 * [dict get $table I3R]}] 1e-9] \
-        [near [rfbench::i3r 31] [expr {2.2 * [dict get $table I3R]}] 1e-9]
-} {1 1}
-test_error rfbench_i3r_past_top { rfbench::i3r 32 } "*bias code*"
+# trim pins, TRIM4 first
+test rfbench_trim_bits { lmap bias {0 18 31} {rfbench::trim_bits $bias} } {00000 10010 11111}
+test rfbench_set_trim {
+    rfbench::set_trim 18 1.62
+} {{alter vtrim4 dc = 1.62} {alter vtrim3 dc = 0} {alter vtrim2 dc = 0} {alter vtrim1 dc = 1.62} {alter vtrim0 dc = 0}}
+test_error rfbench_trim_past_top { rfbench::trim_bits 32 } "*bias code*"
+test_error rfbench_trim_garbled { rfbench::trim_bits 1.5 } "*bias code*"
 
 # testbench text
 set corner [dict create name tt vdd 1.8 temp 27 header header.spice netlist cells.spice]
@@ -38,9 +38,10 @@ test rfbench_testbench_codes {
     list [expr {"vband1 band1 0 0" in $lines}] [expr {"vband0 band0 0 1.8" in $lines}] \
         [expr {"vgain1 gain1 0 1.8" in $lines}] [expr {"vgain0 gain0 0 0" in $lines}]
 } {1 1 1 1}
-test rfbench_testbench_pin_directions {
-    list [llength [lsearch -all -regexp $lines {^iicg vdd icg }]] [llength [lsearch -all -regexp $lines {^iip1 ip1 0 }]]
-} {1 1}
+test rfbench_testbench_trim_pins {
+    list [expr {"vtrim2 trim2 0 1.8" in $lines}] [expr {"vtrim0 trim0 0 1.8" in $lines}] \
+        [expr {"vtrim4 trim4 0 0" in $lines}] [llength [lsearch -all -regexp $lines {^i(icg|ig2|ibs|i3r|ip1|isf) }]]
+} {1 1 1 0}
 test rfbench_testbench_source_at_290k { expr {"rs src p1 50 dtemp=-10.15" in $lines} }
 test rfbench_testbench_open { llength [lsearch -all -regexp [rfbench::testbench $corner 5 2 01 open] {^(vs|rs|rl|vp1|vp2) }] } 0
 test_error rfbench_testbench_ports { rfbench::testbench $corner 5 2 01 shorted } "*unknown port set*"
@@ -73,11 +74,12 @@ test rfbench_headroom_least_last { lindex [biasbench::headroom "headroom b0 g0 x
 test_error rfbench_headroom_garbled { biasbench::headroom "headroom b0 g0 xm1 = nan" } "*headroom of xm1*"
 test_error rfbench_headroom_missing { biasbench::headroom "i3_ua = 1e-4" } "*no headroom lines*"
 
-# bias deck names every device once at each operating point
+# bias deck names every device once at each operating point, and the trim
+# legs at the highest bias code only
 set deck [biasbench::deck $corner]
 test rfbench_bias_deck_points {
-    llength [lsearch -all -regexp $deck {^echo "headroom b31 g3 }]
-} [expr {[llength $biasbench::devices] / 2}]
+    list [llength [lsearch -all -regexp $deck {^echo "headroom b31 g3 }]] [llength [lsearch -all -regexp $deck {^echo "headroom b0 g3 }]]
+} [list [expr {([llength $biasbench::devices] + [llength $biasbench::trim_legs]) / 2}] [expr {[llength $biasbench::devices] / 2}]]
 
 # whole chain on a known cell: fc, |Z_A|, S21, NF and kick against hand values
 #
@@ -114,15 +116,9 @@ test rfbench_known_nf { near [dict get $at 10 nf] 4.631 0.01 }
 # the unit buffer behind 50 ohm into the 50 ohm load halves node A
 test rfbench_known_follower { expr {abs([dict get $at 00 follower] - 20 * log10(0.5)) < 0.01} }
 test rfbench_known_share_rp { near [dict get $at 10 shares r.xdut.xamp.rp] [expr {4 * 300.15 / 290 / 5.0}] 0.02 }
-# every reference current flows from VDD in the known cell, so the supply is
-# their sum, to the six digits that ngspice echoes
-test rfbench_known_supply {
-    set sum 0.0
-    foreach {pin amps direction} $rfbench::pins {
-        set sum [expr {$sum + ($pin eq "I3R" ? [rfbench::i3r 16] : $amps)}]
-    }
-    near [dict get $at 00 idd] $sum 1e-5
-}
+# the known cell draws 1.8 V over 1.8 kohm from VDD, to the six digits that
+# ngspice echoes
+test rfbench_known_supply { near [dict get $at 00 idd] 1e-3 1e-5 }
 set kicks [rfbench::kicks $known $work 16 1 nodes]
 test rfbench_known_kick { near [dict get $kicks 00] 0.01376 0.05 }
 test rfbench_known_gamma { expr {[rfbench::gamma $sp] < 0} }

@@ -202,3 +202,6 @@ C {lab_pin.sym} 1520 1000 0 0 {name=l142 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 1750 1000 0 0 {name=ROUT W=10 L=1.66 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 970 0 0 {name=l143 sig_type=std_logic lab=O}
 C {lab_pin.sym} 1750 1030 0 0 {name=l144 sig_type=std_logic lab=RFOUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=CS W=15 L=15 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {lab_pin.sym} 2000 970 0 0 {name=l145 sig_type=std_logic lab=ISF}
+C {lab_pin.sym} 2000 1030 0 0 {name=l146 sig_type=std_logic lab=VDD}

@@ -7,51 +7,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -130 80 -130 {}
-L 4 80 -130 80 130 {}
-L 4 80 130 -80 130 {}
-L 4 -80 130 -80 -130 {}
-L 4 -80 -100 -100 -100 {}
-B 5 -102.5 -102.5 -97.5 -97.5 {name=RFIN dir=in}
-T {RFIN} -75 -107 0 0 0.15 0.15 {}
-L 4 -80 -80 -100 -80 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=BAND1 dir=in}
-T {BAND1} -75 -87 0 0 0.15 0.15 {}
-L 4 -80 -60 -100 -60 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=BAND0 dir=in}
-T {BAND0} -75 -67 0 0 0.15 0.15 {}
-L 4 -80 -40 -100 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=GAIN1 dir=in}
-T {GAIN1} -75 -47 0 0 0.15 0.15 {}
-L 4 -80 -20 -100 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=GAIN0 dir=in}
-T {GAIN0} -75 -27 0 0 0.15 0.15 {}
-L 4 -80 0 -100 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=ICG dir=in}
-T {ICG} -75 -7 0 0 0.15 0.15 {}
-L 4 -80 20 -100 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=IG2 dir=in}
-T {IG2} -75 13 0 0 0.15 0.15 {}
-L 4 -80 40 -100 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=IBS dir=in}
-T {IBS} -75 33 0 0 0.15 0.15 {}
-L 4 -80 60 -100 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=I3R dir=in}
-T {I3R} -75 53 0 0 0.15 0.15 {}
-L 4 -80 80 -100 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=IP1 dir=out}
-T {IP1} -75 73 0 0 0.15 0.15 {}
-L 4 -80 100 -100 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=ISF dir=out}
-T {ISF} -75 93 0 0 0.15 0.15 {}
-L 4 80 -100 100 -100 {}
-B 5 97.5 -102.5 102.5 -97.5 {name=RFOUT dir=out}
-T {RFOUT} 45 -107 0 0 0.15 0.15 {}
-L 4 -20 -130 -20 -150 {}
-B 5 -22.5 -152.5 -17.5 -147.5 {name=VDD dir=inout}
-T {VDD} -15 -127 0 0 0.15 0.15 {}
-L 4 -20 130 -20 150 {}
-B 5 -22.5 147.5 -17.5 152.5 {name=VSS dir=inout}
-T {VSS} -15 115 0 0 0.15 0.15 {}
+L 4 -80 -120 80 -120 {}
+L 4 80 -120 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -120 {}
+L 4 -80 -90 -100 -90 {}
+B 5 -102.5 -92.5 -97.5 -87.5 {name=RFIN dir=in}
+T {RFIN} -75 -97 0 0 0.15 0.15 {}
+L 4 -80 -70 -100 -70 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=BAND1 dir=in}
+T {BAND1} -75 -77 0 0 0.15 0.15 {}
+L 4 -80 -50 -100 -50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=BAND0 dir=in}
+T {BAND0} -75 -57 0 0 0.15 0.15 {}
+L 4 -80 -30 -100 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=TRIM4 dir=in}
+T {TRIM4} -75 -37 0 0 0.15 0.15 {}
+L 4 -80 -10 -100 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=TRIM3 dir=in}
+T {TRIM3} -75 -17 0 0 0.15 0.15 {}
+L 4 -80 10 -100 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=TRIM2 dir=in}
+T {TRIM2} -75 3 0 0 0.15 0.15 {}
+L 4 -80 30 -100 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=TRIM1 dir=in}
+T {TRIM1} -75 23 0 0 0.15 0.15 {}
+L 4 -80 50 -100 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=TRIM0 dir=in}
+T {TRIM0} -75 43 0 0 0.15 0.15 {}
+L 4 -80 70 -100 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=GAIN1 dir=in}
+T {GAIN1} -75 63 0 0 0.15 0.15 {}
+L 4 -80 90 -100 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=GAIN0 dir=in}
+T {GAIN0} -75 83 0 0 0.15 0.15 {}
+L 4 80 -90 100 -90 {}
+B 5 97.5 -92.5 102.5 -87.5 {name=RFOUT dir=out}
+T {RFOUT} 45 -97 0 0 0.15 0.15 {}
+L 4 -20 -120 -20 -140 {}
+B 5 -22.5 -142.5 -17.5 -137.5 {name=VDD dir=inout}
+T {VDD} -15 -117 0 0 0.15 0.15 {}
+L 4 -20 120 -20 140 {}
+B 5 -22.5 137.5 -17.5 142.5 {name=VSS dir=inout}
+T {VSS} -15 105 0 0 0.15 0.15 {}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
-T {@name} 85 -145 0 0 0.2 0.2 {}
+T {@name} 85 -135 0 0 0.2 0.2 {}

@@ -2,17 +2,6 @@
 namespace eval rfbench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # Reference currents that stand in for the reference cell: pin, amperes,
-    # and whether the bench pushes the current into the pin or pulls it out.
-    variable pins {
-        ICG 54e-6 in
-        IG2 23e-6 in
-        IBS 12e-6 in
-        I3R 17.7e-6 in
-        IP1 40e-6 out
-        ISF 20e-6 out
-    }
-
     variable bands {00 01 10 11}
     variable binding {00 01 10}
     variable kick_amps 100e-6
@@ -23,9 +12,15 @@ namespace eval rfbench {
 
     # corners of the project's own studies: process, res, cap, temp, vdd
     variable corners {
-        tt      {tt nom nom 27 1.8}
-        ss_hot  {ss high high 85 1.62}
-        ff_cold {ff low low -40 1.98}
+        tt             {tt nom nom 27 1.8}
+        ss_hot         {ss high high 85 1.62}
+        ff_cold        {ff low low -40 1.98}
+        ss_cold        {ss high high -40 1.62}
+        ff_cold_rchigh {ff high high -40 1.98}
+        ss_hot_rclow   {ss low low 85 1.62}
+        ff_hot_lowv    {ff low low 85 1.62}
+        sf_hot         {sf nom nom 85 1.62}
+        fs_cold        {fs nom nom -40 1.98}
     }
 }
 
@@ -42,18 +37,32 @@ proc rfbench::setting {name} {
     return $env($name)
 }
 
-# reference current of the servo at one bias code
-proc rfbench::i3r {bias} {
-    return [expr {[dict get [pin_table] I3R] * [trim::ratio $bias]}]
+# five-bit bias code, TRIM4 first
+proc rfbench::trim_bits {bias} {
+    set bias [trim::whole $bias $trim::top "bias code"]
+    set bits ""
+    foreach bit {4 3 2 1 0} {
+        append bits [expr {($bias >> $bit) & 1}]
+    }
+    return $bits
 }
 
-proc rfbench::pin_table {} {
-    variable pins
-    set table [dict create]
-    foreach {pin amps direction} $pins {
-        dict set table $pin $amps
+# TRIM pin sources of one bias code, as instance lines or as alter lines
+proc rfbench::trim_sources {bias vdd} {
+    set bits [trim_bits $bias]
+    set lines {}
+    foreach bit {4 3 2 1 0} index {0 1 2 3 4} {
+        lappend lines "vtrim$bit trim$bit 0 [level $bits $index $vdd]"
     }
-    return $table
+    return $lines
+}
+proc rfbench::set_trim {bias vdd} {
+    set bits [trim_bits $bias]
+    set lines {}
+    foreach bit {4 3 2 1 0} index {0 1 2 3 4} {
+        lappend lines "alter vtrim$bit dc = [level $bits $index $vdd]"
+    }
+    return $lines
 }
 
 # logic level of one bit of a code
@@ -66,12 +75,11 @@ proc rfbench::gain_bits {gain} {
     return [format %d%d [expr {($gain >> 1) & 1}] [expr {$gain & 1}]]
 }
 
-# cell, supplies, codes and reference currents
+# cell, supplies and codes
 #
 # ports: nodes (source and load of 50 ohm), sp (.sp ports) or open
 # (no termination at all, for the kick with open ports).
 proc rfbench::testbench {corner bias gain band ports} {
-    variable pins
     variable node_a
     dict with corner {}
     set bits [gain_bits $gain]
@@ -82,23 +90,11 @@ proc rfbench::testbench {corner bias gain band ports} {
     # tt (KLU, this threshold, the source-and-load ports). KLU itself cannot
     # run .noise in ngspice-45.
     lappend lines ".options pivrel=1e-2"
-    lappend lines "xdut rfin band1 band0 gain1 gain0 icg ig2 ibs i3r ip1 isf rfout vdd 0 bandamp"
+    lappend lines "xdut rfin band1 band0 trim4 trim3 trim2 trim1 trim0 gain1 gain0 rfout vdd 0 bandamp"
     lappend lines "vdd vdd 0 $vdd"
     lappend lines "vband1 band1 0 [level $band 0 $vdd]" "vband0 band0 0 [level $band 1 $vdd]"
     lappend lines "vgain1 gain1 0 [level $bits 0 $vdd]" "vgain0 gain0 0 [level $bits 1 $vdd]"
-
-    # reference currents
-    foreach {pin amps direction} $pins {
-        set name [string tolower $pin]
-        if {$pin eq "I3R"} {
-            set amps [i3r $bias]
-        }
-        if {$direction eq "in"} {
-            lappend lines [format "i%s vdd %s %.6g" $name $name $amps]
-        } else {
-            lappend lines [format "i%s %s 0 %.6g" $name $name $amps]
-        }
-    }
+    lappend lines {*}[trim_sources $bias $vdd]
 
     # ports; the source resistor sits at 290 K for the noise figure
     set dtemp [format %.2f [expr {290.0 - 273.15 - $temp}]]
@@ -149,6 +145,14 @@ proc rfbench::study_corner {name work {netlist ""}} {
 proc rfbench::corner_from_env {} {
     return [dict create name [setting SIGNOFF_CORNER] vdd [setting SIGNOFF_VDD] \
         temp [setting SIGNOFF_TEMP] header [setting SIGNOFF_HEADER] netlist [setting SIGNOFF_NETLIST]]
+}
+
+# gain code safety for the trim search: every kick with terminated ports decays
+proc rfbench::safe {corner work gain bias} {
+    set ratios [kicks $corner $work $bias $gain nodes]
+    set worst [tcl::mathfunc::max {*}[dict values $ratios]]
+    puts [format "rf: kick ratio %.3g at gain code %d, bias code %d" $worst $gain $bias]
+    return [expr {$worst < 0.1}]
 }
 
 # band switch inside a control block

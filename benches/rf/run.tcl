@@ -8,13 +8,7 @@ file mkdir $work
 
 # trim: bias code and gain code
 set evaluate [list rfbench::evaluate $corner $work]
-proc safe {corner work gain bias} {
-    set ratios [rfbench::kicks $corner $work $bias $gain nodes]
-    set worst [tcl::mathfunc::max {*}[dict values $ratios]]
-    puts [format "rf: kick ratio %.3g at gain code %d, bias code %d" $worst $gain $bias]
-    return [expr {$worst < 0.1}]
-}
-set result [trim::search $evaluate [list safe $corner $work]]
+set result [trim::search $evaluate [list rfbench::safe $corner $work]]
 set bias [dict get $result bias]
 set gain [dict get $result gain]
 puts [format "rf: chosen bias code %d (ratio %.3f), gain code %d after %d .ac runs" \

@@ -72,12 +72,6 @@ proc legs::fit {name lengths bias gain rounds} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "legs.tcl"} {
-    lassign $argv name lengths bias gain rounds nominal
-
-    # a nominal servo reference of the study's own moves every code
-    if {$nominal ne ""} {
-        set index [lsearch -exact $rfbench::pins I3R]
-        lset rfbench::pins [expr {$index + 1}] $nominal
-    }
+    lassign $argv name lengths bias gain rounds
     puts "legs: fitted at $name [legs::fit $name $lengths $bias $gain $rounds]"
 }

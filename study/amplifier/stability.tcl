@@ -12,7 +12,7 @@ proc stability::sweep {corner work gain} {
     set lines [rfbench::testbench $corner 0 $gain 00 nodes]
     lappend lines .control "alter @vs\[acmag\] = 0" "alter @iprobe\[acmag\] = 1"
     for {set bias 0} {$bias <= 31} {incr bias} {
-        lappend lines [format "alter ii3r dc = %.6g" [rfbench::i3r $bias]]
+        lappend lines {*}[rfbench::set_trim $bias $vdd]
         foreach band {00 01 10 11} {
             lappend lines {*}[rfbench::set_band $band $vdd] "ac dec 100 0.1e9 10e9" \
                 "let ya = real(1 / v($node))" "meas ac least min ya" \

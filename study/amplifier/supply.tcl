@@ -13,6 +13,9 @@ namespace eval supply {
         "M3 replica" xm3r nfet_01v8_lvt
         "servo amplifier tail" xmt pfet_01v8
         "servo amplifier output" xmq2 pfet_01v8
+        "reference core (MP1)" xref.xmp1 pfet_01v8
+        "reference core (MP2)" xref.xmp2 pfet_01v8
+        "reference trim first stage (MD2)" xref.xmd2 pfet_01v8
     }
 }
 
@@ -24,7 +27,8 @@ if {[info exists argv0] && [file tail $argv0] eq "supply.tcl"} {
     lappend lines .control op "echo \"idd = \$&i(vdd)\""
     set index 0
     foreach {label instance model} $supply::branches {
-        lappend lines "echo \"branch$index = \$&@m.xdut.xamp.$instance.msky130_fd_pr__$model\[id\]\""
+        set path [expr {[string match xref.* $instance] ? $instance : "xamp.$instance"}]
+        lappend lines "echo \"branch$index = \$&@m.xdut.$path.msky130_fd_pr__$model\[id\]\""
         incr index
     }
     lappend lines .endc
@@ -34,11 +38,5 @@ if {[info exists argv0] && [file tail $argv0] eq "supply.tcl"} {
         puts [format "supply: %s %-26s %.3f mA" $name $label [expr {1e3 * abs([spice::figure $figures branch$index])}]]
         incr index
     }
-    set pins 0.0
-    foreach {pin amps direction} $rfbench::pins {
-        set amps [expr {$pin eq "I3R" ? [rfbench::i3r $bias] : $amps}]
-        set pins [expr {$pins + $amps}]
-    }
-    puts [format "supply: %s %-26s %.3f mA" $name "reference pins" [expr {1e3 * $pins}]]
     puts [format "supply: %s %-26s %.3f mA" $name "total from VDD" [expr {-1e3 * [spice::figure $figures idd]}]]
 }

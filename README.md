@@ -35,7 +35,7 @@ You need Magic, Netgen, xschem, ngspice, KLayout, Tcl with tcllib, GNU make, and
 | `signoff sim signoff/bandamp.toml rf --corner tt` | trims and measures the amplifier schematic at one corner (S-parameters, noise, supply, kick, P1dB) |
 | `signoff sim signoff/bandamp.toml bias` | operating points at the lowest and highest bias codes, the servo step, and the 40-sample mismatch run |
 | `tclsh study/amplifier/noise.tcl N CORNER` | runs noise attempt N of the amplifier (doc/amplifier.md, Noise) |
-| `tclsh study/amplifier/legs.tcl CORNER "L00 L01 L10 L11" CODE GAIN ROUNDS ?I3R?` | fits the selector legs at one corner and bias code |
+| `tclsh study/amplifier/legs.tcl CORNER "L00 L01 L10 L11" CODE GAIN ROUNDS` | fits the selector legs at one corner and bias code |
 | `tclsh study/amplifier/stability.tcl CORNER` | least Re(Y_A) over every bias and gain code at one corner |
 | `tclsh study/amplifier/node_a.tcl CORNER CODE GAIN` | node A capacitance from the schematic and the generators' estimates |
 | `tclsh study/amplifier/supply.tcl CORNER CODE GAIN` | supply current by branch |
