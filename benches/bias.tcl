@@ -26,7 +26,7 @@ namespace eval biasbench {
     variable highest 31
 
     # bias code of I(M3) for the mismatch samples, the code the trim routine picks at tt
-    variable nominal 11
+    variable nominal 10
 }
 
 # device vector of one bandamp transistor

@@ -19,12 +19,12 @@ Findings of the plan review
      - critical
      - The current law at node A makes I(M3) the small difference I(M1) - I(Mp) of two currents near 1.5 mA and 1.3 mA. M1 at a VDS of about 0.3 V against its diode at 0.8 V ran 7 to 9.5% low, which left I(M3) at 36 to 118 µA instead of 200 µA. With M1 at 60/1 µm, M3 turned off.
      - A slow servo drives Mp's gate so that a replica of M3 carries the reference current. Its pole lies well below 0.5 GHz, and the servo is part of the reference cell.
-     - The servo compares a two-finger replica of M3 with node A and drives Mp (Amplifier, Circuit). The bias testbench (bench bias) prints i3_ua at the nominal reference, 176 µA, 187 µA and 169 µA at tt, ss_hot and ff_cold (``signoff sim signoff/bandamp.toml bias`` on commit b49436d), and the servo's step response, which settles to 1% in 0.35 µs to 0.50 µs without overshoot. Its 40 mismatch samples give i3_spread = 12.8%, above the 5% stretch limit, after four recorded attempts (Amplifier, Servo current spread). The crossings were not run (pending row ``unbuilt:study:crossings``), and the loop gain was not measured by .ac.
+     - The servo compares a two-finger replica of M3 with node A and drives Mp (Amplifier, Circuit). The bias testbench (bench bias) prints i3_ua at the nominal reference, 176 µA, 187 µA and 169 µA at tt, ss_hot and ff_cold (``signoff sim signoff/bandamp.toml bias`` on commit b49436d), and the servo's step response, which settles to 1% in 0.35 µs to 0.50 µs without overshoot. Its 40 mismatch samples give i3_spread = 12.8%, above the 5% stretch limit, after four recorded attempts (Amplifier, Servo current spread). With the reference in the bandamp the servo step is a step of the bias code (16 to 18), and i3_spread rose to 13.4% at tt because the reference's mismatch adds (Amplifier, Servo current spread). The crossings were not run (pending row ``unbuilt:study:crossings``), and the loop gain was not measured by .ac.
    * - R2
      - critical
      - A trim of I1 alone moved fc by only 1.8 to 14% over its range, because gm4 and gds4 rise together in (1 + Rf gds4). The extreme corners need about ±22%, so fc_00 fails at both whatever code is chosen.
      - The trimmed reference sets I(M3) through the servo, and gm3 then moves every code by a similar ratio. I1 stays fixed. A binary MIM bank at node B is not adopted because the specification makes the reference's bias code the trim element, and it remains the fallback if three recorded attempts cannot reach ±5%.
-     - The trim search (trim/search.tcl) runs inside the rf testbench and picks the bias code of 32 from I(M3) alone. With the reference currents held fixed it brings bands 00, 01 and 10 within 1.5% at tt (code 10), but ss_hot needs code 31 and ff_cold code 0, both reported as out of range, with fc still within 4% (Amplifier, Results per corner). The trim-reach run over all 32 bias codes and 4 gain codes, with the reference's own currents, is pending row ``unbuilt:study:trim_reach``. See also S3 below.
+     - The reference (xschem/reference.sch) sets I3R from TRIM4 to TRIM0, and the trim routine (trim/search.tcl, trim/run.tcl) picks bias code 10 at tt, 30 at ss_hot and 2 at ff_cold, all in range, with fc within 2.0% (trim/codes.md, Trim). The trim-reach run (trim/reach.md) finds a pair of codes in range within ±4% at tt, ss_hot, ff_cold, ss_cold and ff_cold_rchigh, the worst being -3.60% at ss_cold on code 30. See also S3 below.
    * - R3
      - critical
      - S21 equals 2 \|Z_A\| / (Zin + 50 Ω) · A_SF. With gm2 + gmb2 = 20 mS, gm2 · ro2 = 25 and 11.3 dB of follower loss, \|Z_A\| must lie between 735 Ω and 1.25 kΩ at every code, corner and trim code. With fixed bias the probe left this window at both extreme corners.
@@ -54,7 +54,7 @@ Findings of the plan review
      - major
      - A constant-gm core scales as 1/(µR²). Over the crossings its current moved +41% at ss_hot_rclow and -27% at ff_cold_rchigh, and with every branch mirrored from it the supply reached about 4.2 mA. The signed-off corners hide this because their R and MOS shifts cancel.
      - The supply budget is 2.5 mA typical so that the worst crossing stays below 3.5 mA. The common-gate and follower branches are fed so that S11 and current are met together, and the crossings run comes before the corners count as closed.
-     - The supply per branch at tt, ss_hot and ff_cold is in Amplifier, Supply current: 2.474 mA to 2.514 mA, with idd_spread of at most 0.0004%. The crossings run is pending row ``unbuilt:study:crossings``, and the rows ``bandamp:spec:idd_max*`` and ``bandamp:spec:idd_spread*`` stay pending until the extracted layout runs. See also D3.
+     - With every branch mirrored from the drawn constant-gm core, the bandamp draws 2.375 mA to 2.717 mA at the signed-off corners and 4.389 mA at ss_hot_rclow, where the core runs 58% above tt (Reference, Supply, from ``tclsh study/amplifier/supply.tcl``). The case is therefore confirmed and not yet fixed. The full crossings run is pending row ``unbuilt:study:crossings``, and the rows ``bandamp:spec:idd_max*`` and ``bandamp:spec:idd_spread*`` stay pending until the extracted layout runs. See also D3.
    * - R9
      - major
      - Halving M2's width raised 1/G only 1.3 to 1.4 times. With a nominal Zin of 54 Ω, S11 went from -17.7 dB to -13.9 dB and still passed. The fault fails only when the nominal S11 is worse than about -15.6 dB.
@@ -89,12 +89,12 @@ A second reading of the corrected plan found three further cases by reading alon
      - major
      - A reference that never starts passes the start-up bench, because settling is measured against the reference's own final value, which is then its leakage current.
      - The startup bench, when built, settles against the reference current of a live .op at the same corner and trim code. It fails when the current after the ramp is not within 1% of that value.
-     - Not built yet. Pending row ``unbuilt:bench:reference_startup``.
+     - The startup bench (benches/startup.sp, bench startup) takes the live currents from an .op started near the running state, and benches/startup.tcl fails a live current below half of its design value. settle_us is 0 at tt, ss_hot and ff_cold. The fault startup_removed cannot be judged by signoff, which runs faults against binding rows only, so tests/startup_fault.test runs the bench on the patched copy, where settle_us reads 100 against 10 (Reference, Start-up). The fault stays on signoff/pending with a tool reason.
    * - S3
      - major
      - Four linear trim bits may be too coarse at ff_cold for ±5% on three bands. By hand, fc follows I^0.313 (+41% for 3 times I(M3) in the gyrator probe), so ±22% needs I(M3) from 0.45 to 1.89 of nominal (a ratio of 4.2). With codes 0 and 15 out of range, 13 equal steps remain. The lowest step raises I(M3) by 24% and fc by 7.1%, which leaves up to 3.5% of error where the low codes are used.
      - The case held in the probe and is worse than the hand figures. At fflo (ff, -40 °C, 1.98 V) the step from code 1 to code 2 (90 µA to 112 µA) moved fc by 8.5% on the 10 kΩ leg and 8.8% on the 100 kΩ leg, and leaves up to 4.2% of centring error (tt gave 8.3% and 8.7%). The exponent is 0.32 to 0.34 over the whole range but 0.37 to 0.38 at the low end. No fix is chosen yet. The gyrator study will settle it by equal-percentage decoding of the four bits or by a fifth bit TRIM4. The port table is not changed in this issue.
-     - The plan now has five bits over 0.7 to 2.2 of nominal in 32 equal ratios of 3.8% (trim/search.tcl, ``trim::ratio``), and the trim search uses them in the rf testbench. Whether every step stays within 2% in fc at every corner is for the trim-reach run, pending rows ``unbuilt:study:trim_reach`` and ``unbuilt:trim:routine``. In the probe, whose Rf and node capacitors are ideal, fflo needed only codes 4 and 5 (steps of 4.4 to 5.6%), so whether the drawn block uses the lowest codes at ff_cold is for the trim-reach run to show.
+     - The reference decodes five bits as four thermometer segments with three binary bits of 1/19, over 0.660 to 2.589 of nominal, with current steps of at most 5.26% (Reference, Bias trim). The trim-reach run (trim/reach.md) gives largest fc steps of 1.58% to 1.78% at tt, ss_hot and ss_cold, but 2.24% at ff_cold and 2.30% at ff_cold_rchigh, both from code 0 to code 1, so S3 is not met at the ff corners (Trim, Reach). A smaller range would meet it, but the slow corners already use code 30.
 
 Review of the loss-trim change
 ------------------------------
@@ -134,7 +134,7 @@ The gyrator study met headroom and trim reach but not the \|Z_A\| window or Re(Y
      - major
      - At ss_hot the trimmed I(M3) sat at 1.89 of nominal, the top of the old range.
      - The bias trim spans 0.7 to 2.2 of nominal.
-     - With the reference currents held fixed, ss_hot needs bias code 31 and ff_cold code 0, so the range is still short (R2, Amplifier, Results per corner). Pending row ``unbuilt:study:trim_reach``.
+     - The range was widened to 0.660 to 2.589 of nominal with the drawn reference. ss_hot and ss_cold trim at code 30, one code below the top, and ff_cold at code 2 (Trim). The reference's mismatch (about 7% sigma in I3R) can still push a part past the top; refmc.in_range measures it.
    * - D1
      - critical
      - Switches at node A's DC level behind C_RA have five to eight times the on-resistance at ss_cold, which turned the 450 Ω leg into 645 Ω.
@@ -149,12 +149,12 @@ The gyrator study met headroom and trim reach but not the \|Z_A\| window or Re(Y
      - major
      - With every branch following the constant-gm core, 2.50 mA typical reaches 3.53 mA at ss_hot_rclow.
      - At most 2.45 mA typical, or the common-gate and follower branches fed from a bias that moves less over the crossings.
-     - The schematic draws 2.474 mA at tt with the reference currents held fixed, 24 µA over (Amplifier, Supply current), so the reference must feed the common-gate and follower branches from a bias that moves less. Pending rows ``unbuilt:schematic:reference`` and ``unbuilt:study:crossings``.
+     - Not met. With the drawn reference the bandamp draws 2.643 mA at tt and 4.389 mA at ss_hot_rclow (Reference, Supply). A VGS/R core for the common-gate and follower branches moved -16% and +23% at the signed-off corners and did not bias at ss_cold, so it was not drawn. Pending row ``unbuilt:study:crossings``.
    * - D4
      - major
      - With I1 fed 200 µA, its VSD - VDSAT at ss_cold fell below 50 mV at the upper bias codes.
      - I1 is fed from its own reference leg and sized to keep 50 mV at the highest code at ss_cold.
-     - I1 has its own pin (IP1) and mirror. The bias testbench gives I1 90 mV at ss_hot and code 31. ss_cold was not run (``unbuilt:study:crossings``).
+     - I1 has its own reference leg (IP1) and mirror. The bias testbench gives I1 90 mV at ss_hot and code 31 with bench currents. ss_cold was not run (``unbuilt:study:crossings``).
 
 Whole-amplifier probes
 ----------------------

@@ -13,9 +13,10 @@ The primitives draw with Magic's own paint, box and label commands from the sky1
 | selector (4:1 Rf band selector) | layout/cells/selector.tcl, xschem/selector.sch | signed off in drc, lvs and pex, characterised in doc/selector.md |
 | guard-ring check | checks/guardring.py | run on every cell that draws a pair or a mirror |
 | gyrator core (active inductor) | xschem/gyrator.sch | schematic with hand analysis (analysis/report.md) and a first sizing study (doc/gyrator.md) |
-| amplifier (common-gate input, gyrator, servo, loss trim, flipped follower) | xschem/amplifier.sch, xschem/losstrim.sch, xschem/bandamp.sch | schematic measured by the rf and bias testbenches at tt, ss_hot and ff_cold, described in doc/amplifier.md; not laid out |
-| trim search | trim/search.tcl | picks the bias and gain codes at one corner inside the rf testbench |
-| reference | | not built yet; the bandamp schematic takes its bias from reference-current pins |
+| amplifier (common-gate input, gyrator, servo, loss trim, flipped follower) | xschem/amplifier.sch, xschem/losstrim.sch | schematic measured by the rf and bias testbenches at tt, ss_hot and ff_cold, described in doc/amplifier.md; not laid out |
+| reference (constant-gm core, start-up, mirror legs, bias trim) | xschem/reference.sch | schematic measured by the startup and refmc testbenches, described in doc/reference.md; not laid out |
+| bandamp (amplifier and reference) | xschem/bandamp.sch | the cell that the rf and bias testbenches run |
+| trim routine | trim/search.tcl, trim/run.tcl | picks the bias and gain codes at one corner, inside the rf testbench or alone, and writes trim/codes.md; described in doc/trim.md |
 
 The open items are listed in signoff/pending, and failing own tests that are known and kept are listed in tests/misses. CI prints both.
 
@@ -34,6 +35,10 @@ You need Magic, Netgen, xschem, ngspice, KLayout, Tcl with tcllib, GNU make, and
 | `make analysis` | compares the gyrator hand analysis with ngspice and rewrites analysis/report.md |
 | `signoff sim signoff/bandamp.toml rf --corner tt` | trims and measures the amplifier schematic at one corner (S-parameters, noise, supply, kick, P1dB) |
 | `signoff sim signoff/bandamp.toml bias` | operating points at the lowest and highest bias codes, the servo step, and the 40-sample mismatch run |
+| `signoff sim signoff/bandamp.toml startup` | the reference's start-up after a 100 µs supply ramp |
+| `signoff sim signoff/bandamp.toml refmc --corner tt` | the reference's trim table and in_range, with 40 mismatch samples |
+| `tclsh trim/run.tcl CORNER` | runs the trim routine on the bandamp schematic at one corner; `tclsh trim/run.tcl --report tt ss_hot ff_cold` then writes trim/codes.md |
+| `tclsh study/trim/reach.tcl CORNER` | fc of every band code over all 32 bias codes and 4 gain codes at one corner; `tclsh study/trim/report.tcl tt ss_hot ff_cold ss_cold ff_cold_rchigh` writes trim/reach.md |
 | `tclsh study/amplifier/noise.tcl N CORNER` | runs noise attempt N of the amplifier (doc/amplifier.md, Noise) |
 | `tclsh study/amplifier/legs.tcl CORNER "L00 L01 L10 L11" CODE GAIN ROUNDS` | fits the selector legs at one corner and bias code |
 | `tclsh study/amplifier/stability.tcl CORNER` | least Re(Y_A) over every bias and gain code at one corner |
@@ -76,9 +81,9 @@ Each generator's `estimate_for`, called with the same arguments as its `draw`, r
 | layout/primitives | one generator per primitive, the shared capacitance model, and the generated switch model |
 | layout/cells | cell scripts that make builds |
 | xschem | schematics, symbols, xschemrc, and the sample cells' SPICE schematics |
-| benches | rf and bias testbenches of the amplifier, binning, estimate, pair matching and speed benches, and the selector's characterisation |
+| benches | rf and bias testbenches of the amplifier, startup and refmc testbenches of the reference, binning, estimate, pair matching and speed benches, and the selector's characterisation |
 | lib | ngspice runner with the kit's init, and the RF measurements (centre, S21 from node voltages, noise figure, kick ratio, compression) |
-| trim | the trim search and its report |
+| trim | the trim routine, the reach tables' reader, and the generated reports codes.md and reach.md |
 | checks | the guard-ring check |
 | analysis | hand analysis of the gyrator core and its generated report |
 | study | sizing studies |

@@ -1,10 +1,12 @@
 # Amplifier
 
-The amplifier is a common-gate input stage loaded by a gyrator active inductor at node A, with a flipped voltage follower driving RFOUT. A 2-bit band code picks one Rf leg of the band selector between node B and node C. A slow servo sets the gyrator follower current I(M3) from a trimmed reference current, and a 2-bit loss-trim code picks the R_A leg that sets |Z_A| at the centre. The schematics are xschem/amplifier.sch, xschem/losstrim.sch and xschem/bandamp.sch. The bandamp cell holds the amplifier alone for now, with the reference-current pins that the reference cell will drive.
+The amplifier is a common-gate input stage loaded by a gyrator active inductor at node A, with a flipped voltage follower driving RFOUT. A 2-bit band code picks one Rf leg of the band selector between node B and node C. A slow servo sets the gyrator follower current I(M3) from a trimmed reference current, and a 2-bit loss-trim code picks the R_A leg that sets |Z_A| at the centre. The schematics are xschem/amplifier.sch, xschem/losstrim.sch and xschem/bandamp.sch. The bandamp cell holds the amplifier and the reference (doc/reference.md), which drives the amplifier's six bias pins.
 
 The figures on this page are schematic figures without wiring. The layout has not been drawn, so every row of the specification stays on the pending list.
 
 ## Ports
+
+These are the pins of the amplifier cell. In the bandamp cell the six bias pins are inner nets driven by the reference, and the bandamp's own ports add TRIM4 to TRIM0.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -20,7 +22,7 @@ The figures on this page are schematic figures without wiring. The layout has no
 | ISF | output | 20 µA out of the diode of the follower source mirror (Ms at 36 times) |
 | VDD, VSS | supply | 1.8 V nominal |
 
-The six reference currents are ideal sources in the testbenches (benches/rf/bench.tcl, `rfbench::pins`). The bias code scales I3R by the trim table of trim/search.tcl, 32 equal ratios from 0.7 to 2.2.
+The testbenches drive TRIM4 to TRIM0 with the bias code, and the reference scales I3R by the decoded table of trim::ratio in trim/search.tcl (0.660 to 2.589, doc/reference.md).
 
 ## Circuit
 
@@ -40,6 +42,7 @@ The six reference currents are ideal sources in the testbenches (benches/rf/benc
 | loss trim | losstrim cell | C_RA 45 × 45 µm MIM (4.1 pF) with its top plate on node A, four res_high_po 1.41 legs of 0.75, 1.83, 4.00 and 5.30 µm, nfet switches 20/0.15 µm nf 4 at VSS, decoder and inverters |
 | flipped voltage follower | M6, M7, Ms | M6 nfet_01v8 30/0.15 µm nf 10, M7 36/0.15 µm nf 18, Ms pfet_01v8 72/0.3 µm nf 36 |
 | follower input | coupling cap and gate bias | 22 × 22 µm MIM, res_high_po 0.35 × 20 µm to a 36 µm res_high_po and diode stack |
+| follower source decoupling | cap_mim_m3_1 | 15 × 15 µm from ISF to VDD |
 | R_out | res_generic_po | 10/1.66 µm (about 8 Ω) |
 
 The servo compares the source of a two-finger replica of M3, which carries I3R times two at its own source node AR with its gate on node B, against node A. When I(M3) is low, VGS3 is below the replica's, node A sits above AR, and the servo raises the gate of Mp so that less of M1's current is fed into node A and more flows through M3. The replica's drain is at VDD like M3's, because a diode-connected replica with a drain at VGS tracked M3 by a different ratio at each corner (DIBL at L = 0.15 µm). The OTA is a symmetrical one, because over the corners and bias codes the gate of Mp must swing above the tail node of a five-transistor stage, where that stage's output device leaves saturation (seen at ff_cold and the highest bias code with the first five-transistor servo). Mp and the servo pair are low-threshold pfets for the same headroom.
@@ -63,32 +66,32 @@ The centre of a band is the largest |S21| from .sp between 0.5 GHz and 3.5 GHz, 
 
 Every deck of the rf and bias testbenches sets `.options pivrel=1e-2`. With ngspice's default pivot threshold, .sp and .ac of the .sp port circuit gave S21 of band 10 at tt 0.28 dB below .ac with source and load, .sp with KLU, and .sp with this threshold, which all agree to 0.001 dB. KLU cannot run .noise in ngspice-45.
 
-The bias testbench (benches/bias.tcl, bench bias) runs .op at bias codes 0 and 31 and every gain code and prints the least VDS - VDSAT over 26 analog transistors (the switches and logic are left out), I(M3) at the nominal I3R, and the servo's response to a 10% step of I3R. Its 40 mismatch samples at tt give the spread of I(M3).
+The bias testbench (benches/bias.tcl, bench bias) runs .op at bias codes 0 and 31 and every gain code and prints the least VDS - VDSAT over the analog transistors of the amplifier and the reference (the switches and logic are left out, and the reference's trim legs count at code 31 only, where they are on), I(M3) at bias code 10, and the servo's response to a step of the bias code from 16 to 18 (I3R up by 2/19). Its 40 mismatch samples at tt give the spread of I(M3), with the reference's mismatch now included.
 
 In CI's `signoff run` of commit 02e3487 on 8 cores, the spec group, which runs the rf testbench at the three corners in parallel and the bias testbench with its 40 samples, took 154 s, and the faults group, mostly the cg_half_width rerun of the rf testbench, took 284 s.
 
 ## Results per corner
 
-From `signoff sim signoff/bandamp.toml rf` on commit 01d8907. The window for |Z_A| is 375 Ω to 1.5 kΩ.
+From the rf testbench in CI's `signoff run` of commit 2e87f8e, on the bandamp schematic with the reference. The window for |Z_A| is 375 Ω to 1.5 kΩ.
 
 | Corner | Bias code | Gain code | Band | fc (GHz) | Error | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | \|Z_A\| (Ω) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 3 | 00 | 0.910 | +1.1 % | 13.71 | -14.65 | -7.65 | 8.99 | 429 |
-| tt | 10 | 3 | 01 | 1.485 | -1.0 % | 16.23 | -11.55 | -6.81 | 9.25 | 582 |
-| tt | 10 | 3 | 10 | 1.774 | -1.5 % | 15.92 | -11.56 | -6.56 | 9.43 | 567 |
-| tt | 10 | 3 | 11 | 2.359 | -1.7 % | 13.42 | -12.44 | -6.58 | 9.78 | 436 |
-| ss_hot | 31 | 3 | 00 | 0.864 | -4.0 % | 12.16 | -14.07 | -9.14 | 11.45 | 403 |
-| ss_hot | 31 | 3 | 01 | 1.448 | -3.4 % | 14.34 | -11.80 | -7.91 | 11.77 | 527 |
-| ss_hot | 31 | 3 | 10 | 1.779 | -1.2 % | 13.90 | -11.70 | -7.48 | 11.93 | 509 |
-| ss_hot | 31 | 3 | 11 | 2.429 | +1.2 % | 12.62 | -11.27 | -6.87 | 12.24 | 456 |
-| ff_cold | 0 | 3 | 00 | 0.918 | +2.0 % | 13.13 | -17.79 | -6.73 | 7.53 | 360 |
-| ff_cold | 0 | 3 | 01 | 1.551 | +3.4 % | 14.64 | -14.86 | -6.43 | 7.62 | 433 |
-| ff_cold | 0 | 3 | 10 | 1.850 | +2.8 % | 14.85 | -14.11 | -6.26 | 7.75 | 447 |
-| ff_cold | 0 | 3 | 11 | 2.422 | +0.9 % | 13.04 | -14.26 | -6.25 | 8.06 | 369 |
+| tt | 10 | 3 | 00 | 0.905 | +0.6 % | 13.89 | -14.89 | -7.00 | 8.96 | 427 |
+| tt | 10 | 3 | 01 | 1.481 | -1.2 % | 16.35 | -11.79 | -6.22 | 9.21 | 574 |
+| tt | 10 | 3 | 10 | 1.770 | -1.7 % | 16.02 | -11.80 | -5.99 | 9.39 | 558 |
+| tt | 10 | 3 | 11 | 2.354 | -1.9 % | 13.52 | -12.65 | -6.03 | 9.74 | 430 |
+| ss_hot | 30 | 3 | 00 | 0.882 | -2.0 % | 11.85 | -14.85 | -8.39 | 11.52 | 371 |
+| ss_hot | 30 | 3 | 01 | 1.486 | -1.0 % | 13.94 | -12.45 | -7.32 | 11.84 | 482 |
+| ss_hot | 30 | 3 | 10 | 1.830 | +1.7 % | 13.60 | -12.22 | -6.92 | 11.99 | 471 |
+| ss_hot | 30 | 3 | 11 | 2.506 | +4.4 % | 12.56 | -11.49 | -6.31 | 12.31 | 436 |
+| ff_cold | 2 | 3 | 00 | 0.896 | -0.5 % | 13.30 | -17.41 | -6.27 | 7.59 | 369 |
+| ff_cold | 2 | 3 | 01 | 1.511 | +0.7 % | 14.80 | -14.68 | -5.96 | 7.67 | 443 |
+| ff_cold | 2 | 3 | 10 | 1.801 | +0.0 % | 14.99 | -14.00 | -5.79 | 7.80 | 456 |
+| ff_cold | 2 | 3 | 11 | 2.348 | -2.2 % | 13.10 | -14.24 | -5.78 | 8.11 | 374 |
 
-Every binding row holds on the schematic at the three corners: fc within ±5% (worst -4.0% at ss_hot on band 00), S21 of 12.16 dB or more, S11 of -11.55 dB or less, NF of 11.93 dB or less, and the supply below. S21 from node voltages agrees with .sp within 0.0002 dB at every band and corner (s21gap_XX). Of the stretch rows, S22 holds at -6.25 dB or less and code 11 is centred within 1.7% with 12.6 dB of S21 and S11 of -11.27 dB. NF of code 11 is 12.24 dB at ss_hot, above 12 dB.
+Every binding row holds on the schematic at the three corners: fc within ±5 % (worst -2.0 % at ss_hot on band 00), S21 of 11.85 dB or more, S11 of -11.79 dB or less, NF of 11.99 dB or less, and a supply of 2.378 mA to 2.712 mA. The margin of NF at ss_hot on band 10 is 0.008 dB. It was 12.009 dB before the follower source got its decoupling capacitor, because the reference's ISF leg added 0.055 to F - 1 through the follower's current source. S21 from node voltages agrees with .sp within 0.006 dB (s21gap_XX). S22 now misses its stretch limit of -6 dB on bands 01, 10 and 11 at ff_cold (-5.78 dB to -5.96 dB) and on band 10 at tt (-5.99 dB). It held at -6.25 dB or less with bench currents and without the decoupling capacitor (rf run on commit 01d8907), and the two changes were not run apart. NF of code 11 is 12.31 dB at ss_hot, above 12 dB.
 
-The trim does not stay inside its range. ss_hot takes bias code 31 and ff_cold code 0, which the trim routine reports as out of range. With the reference currents held fixed, the three corners need about 3.5 times between the lowest and highest I(M3), while the 32 codes span 3.14 times, so the nominal I3R of 17.7 µA was set to leave the shortfall at both ends and fc still within 4% at both. The constant-gm reference raises every current at ss_hot and lowers it at ff_cold, which shrinks the span that the trim must cover, so the range and the nominal are set again with the reference (pending row unbuilt:study:trim_reach).
+With the reference, every corner trims inside the range: tt at bias code 10, ss_hot at 30 and ff_cold at 2 (doc/trim.md). With the bench currents of the first runs, ss_hot had needed code 31 and ff_cold code 0 of a 0.7 to 2.2 table. The constant-gm core runs 4 % high at ss_hot and 7 % low at ff_cold against tt, which moves the span that the trim must cover, and the decoded table was widened to 0.66 to 2.59.
 
 The trim always chooses gain code 3 (the 1500 Ω leg), because the gyrator's own conductance at the centre keeps |Z_A| between 360 Ω and 582 Ω with that leg, the lower half of the window. At ff_cold, bands 00 and 11 sit at 360 Ω and 369 Ω, below the 375 Ω floor, yet S21 is 13.1 dB there. Band 01 has the highest |Z_A| at every corner (582 Ω at tt against 429 Ω and 567 Ω), so it is the first band to lose S11 (E3), and S11 of band 01 is the worst binding S11 at tt and ss_hot. No equalising shunt is needed at these margins.
 
@@ -106,7 +109,7 @@ The follower runs at 0.70 mA, below the 0.85 mA of the plan, so it loses 0.2 dB 
 
 ## Supply current
 
-From `tclsh study/amplifier/supply.tcl CORNER CODE 3` at the chosen codes, band 00, on commit b49436d. The reference pins are the six bench currents that the reference cell will supply.
+From `tclsh study/amplifier/supply.tcl CORNER CODE 3` at the chosen codes, band 00, on commit b49436d, with the six bias pins fed by bench currents before the reference was drawn. The reference pins are those six currents. The supply of the whole bandamp with its reference, at the corners and the crossings, is in doc/reference.md.
 
 | Branch | tt (mA) | ss_hot (mA) | ff_cold (mA) |
 |---|---|---|---|
@@ -209,6 +212,8 @@ The 40 mismatch samples at tt give a sigma over mean of I(M3) of 12.8% (i3_sprea
 | 5 | as 3, with the replica at 12/0.15 µm nf 4 and twice its current | 10.6 % |
 
 The remaining spread comes mostly from the L = 0.15 µm replica against M3, which must keep M3's length to track it. The trim absorbs the spread part by part, so it is charged to the trim range, and the reference Monte Carlo run (refmc) must count it. The row stays unmet.
+
+With the reference in the bandamp, its own mismatch adds to this. The bias run at tt (`signoff sim signoff/bandamp.toml bias --corner tt` on commit 2e87f8e, which still read I(M3) at bias code 11) gave I(M3) of 185.8 µA and a sigma over mean of 13.4 % over the 40 samples, with headroom of 65.0 mV and the servo settling in 0.43 µs with no overshoot. CI's run of the same commit gave the same spread and a least headroom of 60.8 mV at ff_cold. The bench now reads I(M3) at code 10, the code that the trim picks at tt.
 
 ## Planted fault
 
