@@ -12,13 +12,16 @@ namespace eval biasbench {
         xamp.xmn3 nfet_01v8 xamp.xmn4 nfet_01v8 xamp.xmq1 pfet_01v8 xamp.xmq2 pfet_01v8
         xamp.xm6 nfet_01v8 xamp.xm7 nfet_01v8 xamp.xms pfet_01v8 xamp.xmsr pfet_01v8 xamp.xm7r nfet_01v8
         xref.xmn1 nfet_01v8 xref.xmn2 nfet_01v8 xref.xmp1 pfet_01v8 xref.xmp2 pfet_01v8
-        xref.xmlcg pfet_01v8 xref.xmlg2 pfet_01v8 xref.xmlbs pfet_01v8
+        xref.xmnp nfet_01v8 xref.xmpd pfet_01v8 xref.xmlcg pfet_01v8 xref.xmlg2 pfet_01v8 xref.xmlbs pfet_01v8
         xref.xmlp1 nfet_01v8 xref.xmlsf nfet_01v8
         xref.xmt0 nfet_01v8 xref.xmd2 pfet_01v8 xref.xmb pfet_01v8
     }
 
-    # trim legs, on at the highest bias code only
-    variable trim_legs {
+    # trim legs that are on at the lowest and at the highest bias code only
+    variable low_legs {
+        xref.xmx1 pfet_01v8 xref.xmx2 pfet_01v8 xref.xmx3 pfet_01v8
+    }
+    variable high_legs {
         xref.xmt1 nfet_01v8 xref.xmt2 nfet_01v8 xref.xmt3 nfet_01v8
         xref.xml0 pfet_01v8 xref.xml1 pfet_01v8 xref.xml2 pfet_01v8
     }
@@ -26,7 +29,7 @@ namespace eval biasbench {
     variable highest 31
 
     # bias code of I(M3) for the mismatch samples, the code the trim routine picks at tt
-    variable nominal 10
+    variable nominal 11
 }
 
 # device vector of one bandamp transistor
@@ -37,7 +40,8 @@ proc biasbench::vector {instance model quantity} {
 # operating points at the lowest and highest bias codes, every gain code
 proc biasbench::deck {corner} {
     variable devices
-    variable trim_legs
+    variable low_legs
+    variable high_legs
     variable lowest
     variable highest
     variable nominal
@@ -49,10 +53,7 @@ proc biasbench::deck {corner} {
     lappend lines "op"
     lappend lines "echo \"i3_ua = \$&[vector xamp.xm3 nfet_01v8_lvt id]\"" "destroy all"
     foreach bias [list $lowest $highest] {
-        set checked $devices
-        if {$bias == $highest} {
-            lappend checked {*}$trim_legs
-        }
+        set checked [concat $devices [expr {$bias == $highest ? $high_legs : $low_legs}]]
         foreach gain {0 1 2 3} {
             set bits [rfbench::gain_bits $gain]
             lappend lines {*}[rfbench::set_trim $bias $vdd] \

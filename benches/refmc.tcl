@@ -1,13 +1,14 @@
 # Reference Monte Carlo figures
 namespace eval refmc {
-    # The bias code that trim/run.tcl chose at tt, and the I3R at tt that each
-    # extreme corner needs: the nominal tt current of the code chosen there
-    # (ss_hot 30, ff_cold 2; trim/codes.md, tests/cases/refmc/nominal.txt).
+    # The bias code that the trim routine chose at tt, and the I3R at tt that
+    # each extreme corner needs: the nominal tt current of the code chosen
+    # there (ss_hot 29, ff_cold 2, trim/codes.md; nominal currents from refmc
+    # at tt without mismatch).
     #   corner   I3R (uA)  code
     variable trim {
-        tt       -         10
-        ss_hot   42.437    -
-        ff_cold  12.723    -
+        tt       -         11
+        ss_hot   42.808    -
+        ff_cold  12.620    -
     }
 
     variable top 31

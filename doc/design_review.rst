@@ -19,12 +19,12 @@ Findings of the plan review
      - critical
      - The current law at node A makes I(M3) the small difference I(M1) - I(Mp) of two currents near 1.5 mA and 1.3 mA. M1 at a VDS of about 0.3 V against its diode at 0.8 V ran 7 to 9.5% low, which left I(M3) at 36 to 118 µA instead of 200 µA. With M1 at 60/1 µm, M3 turned off.
      - A slow servo drives Mp's gate so that a replica of M3 carries the reference current. Its pole lies well below 0.5 GHz, and the servo is part of the reference cell.
-     - The servo compares a two-finger replica of M3 with node A and drives Mp (Amplifier, Circuit). The bias testbench (bench bias) prints i3_ua at the nominal reference, 176 µA, 187 µA and 169 µA at tt, ss_hot and ff_cold (``signoff sim signoff/bandamp.toml bias`` on commit b49436d), and the servo's step response, which settles to 1% in 0.35 µs to 0.50 µs without overshoot. Its 40 mismatch samples give i3_spread = 12.8%, above the 5% stretch limit, after four recorded attempts (Amplifier, Servo current spread). With the reference in the bandamp the servo step is a step of the bias code (16 to 18), and i3_spread rose to 13.4% at tt because the reference's mismatch adds (Amplifier, Servo current spread). The crossings were not run (pending row ``unbuilt:study:crossings``), and the loop gain was not measured by .ac.
+     - The servo compares a two-finger replica of M3 with node A and drives Mp (Amplifier, Circuit). The bias testbench (bench bias) prints i3_ua at the nominal reference, 176 µA, 187 µA and 169 µA at tt, ss_hot and ff_cold (``signoff sim signoff/bandamp.toml bias`` on commit b49436d), and the servo's step response, which settles to 1% in 0.35 µs to 0.50 µs without overshoot. Its 40 mismatch samples give i3_spread = 12.8%, above the 5% stretch limit, after four recorded attempts (Amplifier, Servo current spread). With the reference in the bandamp, the servo step is a step of the bias code (16 to 18), and the reference's mismatch adds to i3_spread (Amplifier, Servo current spread). The crossings were not run (pending row ``unbuilt:study:crossings``), and the loop gain was not measured by .ac.
    * - R2
      - critical
      - A trim of I1 alone moved fc by only 1.8 to 14% over its range, because gm4 and gds4 rise together in (1 + Rf gds4). The extreme corners need about ±22%, so fc_00 fails at both whatever code is chosen.
      - The trimmed reference sets I(M3) through the servo, and gm3 then moves every code by a similar ratio. I1 stays fixed. A binary MIM bank at node B is not adopted because the specification makes the reference's bias code the trim element, and it remains the fallback if three recorded attempts cannot reach ±5%.
-     - The reference (xschem/reference.sch) sets I3R from TRIM4 to TRIM0, and the trim routine (trim/search.tcl, trim/run.tcl) picks bias code 10 at tt, 30 at ss_hot and 2 at ff_cold, all in range, with fc within 2.0% (trim/codes.md, Trim). The trim-reach run (trim/reach.md) finds a pair of codes in range within ±4% at tt, ss_hot, ff_cold, ss_cold and ff_cold_rchigh, the worst being -3.60% at ss_cold on code 30. See also S3 below.
+     - The reference (xschem/reference.sch) sets I3R from TRIM4 to TRIM0. The trim routine (trim/search.tcl, trim/run.tcl) picks bias code 11 at tt, 29 at ss_hot and 2 at ff_cold, all in range with two codes to spare, and brings fc within 1.9% (trim/codes.md, Trim). The trim-reach run (trim/reach.md) finds a pair of codes in range within ±1.9% at each of tt, ss_hot, ff_cold, ss_cold and ff_cold_rchigh. See also S3 below.
    * - R3
      - critical
      - S21 equals 2 \|Z_A\| / (Zin + 50 Ω) · A_SF. With gm2 + gmb2 = 20 mS, gm2 · ro2 = 25 and 11.3 dB of follower loss, \|Z_A\| must lie between 735 Ω and 1.25 kΩ at every code, corner and trim code. With fixed bias the probe left this window at both extreme corners.
@@ -54,7 +54,7 @@ Findings of the plan review
      - major
      - A constant-gm core scales as 1/(µR²). Over the crossings its current moved +41% at ss_hot_rclow and -27% at ff_cold_rchigh, and with every branch mirrored from it the supply reached about 4.2 mA. The signed-off corners hide this because their R and MOS shifts cancel.
      - The supply budget is 2.5 mA typical so that the worst crossing stays below 3.5 mA. The common-gate and follower branches are fed so that S11 and current are met together, and the crossings run comes before the corners count as closed.
-     - With every branch mirrored from the drawn constant-gm core, the bandamp draws 2.375 mA to 2.717 mA at the signed-off corners and 4.389 mA at ss_hot_rclow, where the core runs 58% above tt (Reference, Supply, from ``tclsh study/amplifier/supply.tcl``). The case is therefore confirmed and not yet fixed. The full crossings run is pending row ``unbuilt:study:crossings``, and the rows ``bandamp:spec:idd_max*`` and ``bandamp:spec:idd_spread*`` stay pending until the extracted layout runs. See also D3.
+     - With every branch mirrored from the drawn constant-gm core, the bandamp draws 2.458 mA to 2.772 mA at the signed-off corners and up to 4.739 mA at ss_hot_rclow, where the core runs about 75% above tt (Reference, Supply, from ``tclsh study/amplifier/supply.tcl``). The case is therefore confirmed and not yet fixed. The full crossings run is pending row ``unbuilt:study:crossings``, and the rows ``bandamp:spec:idd_max*`` and ``bandamp:spec:idd_spread*`` stay pending until the extracted layout runs. See also D3.
    * - R9
      - major
      - Halving M2's width raised 1/G only 1.3 to 1.4 times. With a nominal Zin of 54 Ω, S11 went from -17.7 dB to -13.9 dB and still passed. The fault fails only when the nominal S11 is worse than about -15.6 dB.
@@ -94,7 +94,7 @@ A second reading of the corrected plan found three further cases by reading alon
      - major
      - Four linear trim bits may be too coarse at ff_cold for ±5% on three bands. By hand, fc follows I^0.313 (+41% for 3 times I(M3) in the gyrator probe), so ±22% needs I(M3) from 0.45 to 1.89 of nominal (a ratio of 4.2). With codes 0 and 15 out of range, 13 equal steps remain. The lowest step raises I(M3) by 24% and fc by 7.1%, which leaves up to 3.5% of error where the low codes are used.
      - The case held in the probe and is worse than the hand figures. At fflo (ff, -40 °C, 1.98 V) the step from code 1 to code 2 (90 µA to 112 µA) moved fc by 8.5% on the 10 kΩ leg and 8.8% on the 100 kΩ leg, and leaves up to 4.2% of centring error (tt gave 8.3% and 8.7%). The exponent is 0.32 to 0.34 over the whole range but 0.37 to 0.38 at the low end. No fix is chosen yet. The gyrator study will settle it by equal-percentage decoding of the four bits or by a fifth bit TRIM4. The port table is not changed in this issue.
-     - The reference decodes five bits as four thermometer segments with three binary bits of 1/19, over 0.660 to 2.589 of nominal, with current steps of at most 5.26% (Reference, Bias trim). The trim-reach run (trim/reach.md) gives largest fc steps of 1.58% to 1.78% at tt, ss_hot and ss_cold, but 2.24% at ff_cold and 2.30% at ff_cold_rchigh, both from code 0 to code 1, so S3 is not met at the ff corners (Trim, Reach). A smaller range would meet it, but the slow corners already use code 30.
+     - The reference decodes five bits as four thermometer segments and three binary bits, over 0.653 to 2.674 of nominal. The least bit is 1/22 of the current in the lowest segment and 1/16 in the highest, because fc moves most with I(M3) at the low codes at the ff corners (Reference, Bias trim). The trim-reach run (trim/reach.md) gives a largest fc step of bands 00, 01 and 10 of 1.42% to 1.85% at tt, ss_hot, ff_cold and ss_cold, and 1.9997% at ff_cold_rchigh, so S3 holds with no margin at that corner (Trim, Reach). A first table with a least bit of 1/19 throughout gave 2.24% and 2.30% at the ff corners.
 
 Review of the loss-trim change
 ------------------------------
@@ -134,7 +134,7 @@ The gyrator study met headroom and trim reach but not the \|Z_A\| window or Re(Y
      - major
      - At ss_hot the trimmed I(M3) sat at 1.89 of nominal, the top of the old range.
      - The bias trim spans 0.7 to 2.2 of nominal.
-     - The range was widened to 0.660 to 2.589 of nominal with the drawn reference. ss_hot and ss_cold trim at code 30, one code below the top, and ff_cold at code 2 (Trim). The reference's mismatch (about 7% sigma in I3R) can still push a part past the top; refmc.in_range measures it.
+     - The range was widened to 0.653 to 2.674 of nominal with the drawn reference. ss_hot and ss_cold trim at code 29 and ff_cold at code 2 (Trim). With an I3R sigma of 2.0% over 40 mismatch samples, the code that ss_hot needs stays within 28 to 30 and ff_cold's within 1 to 3, so refmc.in_range is 1.00 (Reference, Monte Carlo).
    * - D1
      - critical
      - Switches at node A's DC level behind C_RA have five to eight times the on-resistance at ss_cold, which turned the 450 Ω leg into 645 Ω.
@@ -149,7 +149,7 @@ The gyrator study met headroom and trim reach but not the \|Z_A\| window or Re(Y
      - major
      - With every branch following the constant-gm core, 2.50 mA typical reaches 3.53 mA at ss_hot_rclow.
      - At most 2.45 mA typical, or the common-gate and follower branches fed from a bias that moves less over the crossings.
-     - Not met. With the drawn reference the bandamp draws 2.643 mA at tt and 4.389 mA at ss_hot_rclow (Reference, Supply). A VGS/R core for the common-gate and follower branches moved -16% and +23% at the signed-off corners and did not bias at ss_cold, so it was not drawn. Pending row ``unbuilt:study:crossings``.
+     - Not met. With the drawn reference the bandamp draws 2.594 mA to 2.731 mA at tt and 4.561 mA to 4.739 mA at ss_hot_rclow (Reference, Supply). A VGS/R core and a weak-inversion core for the common-gate and follower branches both fell by 13% to 16% at ss_hot, where the noise figure has 0.05 dB of margin, so neither was drawn. Pending row ``unbuilt:study:crossings``.
    * - D4
      - major
      - With I1 fed 200 µA, its VSD - VDSAT at ss_cold fell below 50 mV at the upper bias codes.

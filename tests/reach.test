@@ -62,13 +62,14 @@ test reach_best_pair_in_range_bottom {
     list [lindex [reach::best_pair $rows] 0] [lindex [reach::best_pair $rows 1 30] 0]
 } {0 1}
 
-# largest step: power 0.4 of the 1/19 least bit, by hand (20/19)^0.4 - 1 = 2.073 %
+# largest step: power 0.4 of the 1/16 least bit of the top segment, by hand
+# (17/16)^0.4 - 1 = 2.455 %
 test reach_largest_step_by_hand {
     lassign [reach::largest_step [reach::read_table [table steps power 0.4]]] step
     format %.3f [expr {100 * $step}]
-} 2.073
+} 2.455
 test reach_largest_step_under_two_percent {
-    lassign [reach::largest_step [reach::read_table [table small power 0.38]]] step
+    lassign [reach::largest_step [reach::read_table [table small power 0.32]]] step
     expr {$step < 0.02 && $step > 0.0195}
 }
 
@@ -76,7 +77,7 @@ test reach_largest_step_under_two_percent {
 test reach_span_ends {
     lassign [reach::span [reach::read_table [table ends r0 1.0 power 0.5]] 0] low high
     list [format %.4f $low] [format %.4f $high]
-} [list [format %.4f [expr {sqrt(0.66) - 1}]] [format %.4f [expr {sqrt([trim::ratio 31]) - 1}]]]
+} [list [format %.4f [expr {sqrt(0.653) - 1}]] [format %.4f [expr {sqrt([trim::ratio 31]) - 1}]]]
 
 # missing, garbled, short and repeated tables fail
 test_error reach_missing_table { reach::read_table $work/none.txt } "*no table*"

@@ -74,12 +74,14 @@ test rfbench_headroom_least_last { lindex [biasbench::headroom "headroom b0 g0 x
 test_error rfbench_headroom_garbled { biasbench::headroom "headroom b0 g0 xm1 = nan" } "*headroom of xm1*"
 test_error rfbench_headroom_missing { biasbench::headroom "i3_ua = 1e-4" } "*no headroom lines*"
 
-# bias deck names every device once at each operating point, and the trim
-# legs at the highest bias code only
+# bias deck names every device once at each operating point, with the trim
+# legs that are on at that code
 set deck [biasbench::deck $corner]
 test rfbench_bias_deck_points {
-    list [llength [lsearch -all -regexp $deck {^echo "headroom b31 g3 }]] [llength [lsearch -all -regexp $deck {^echo "headroom b0 g3 }]]
-} [list [expr {([llength $biasbench::devices] + [llength $biasbench::trim_legs]) / 2}] [expr {[llength $biasbench::devices] / 2}]]
+    list [llength [lsearch -all -regexp $deck {^echo "headroom b31 g3 }]] [llength [lsearch -all -regexp $deck {^echo "headroom b0 g3 }]] \
+        [llength [lsearch -all -regexp $deck {^echo "headroom b0 g2 xref.xmx3 }]] [llength [lsearch -all -regexp $deck {^echo "headroom b31 g2 xref.xmx3 }]]
+} [list [expr {([llength $biasbench::devices] + [llength $biasbench::high_legs]) / 2}] \
+    [expr {([llength $biasbench::devices] + [llength $biasbench::low_legs]) / 2}] 1 0]
 
 # whole chain on a known cell: fc, |Z_A|, S21, NF and kick against hand values
 #

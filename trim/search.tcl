@@ -5,10 +5,10 @@ namespace eval trim {
     variable top 31
     # the reference's decoding: ratio of code 0, the fingers that each
     # segment adds to the first stage, and the fingers of the second stage's
-    # base leg against its one-finger least bit
-    variable low 0.66
-    variable segments {15 6 9 13}
-    variable base 19
+    # base leg in each segment against its one-finger least bit
+    variable low 0.653
+    variable segments {12 7 11 17}
+    variable bases {22 19 17 16}
     variable budget 12
     # take d ln(fc) / d ln(ratio) as this until two codes are measured
     variable slope 0.375
@@ -17,21 +17,24 @@ namespace eval trim {
 # bias ratio of one trim code, as the reference decodes it
 #
 # TRIM4 and TRIM3 pick how many segment legs of the first stage are on
-# (thermometer), and TRIM2 to TRIM0 add binary legs of one, two and four
-# fingers to the second stage's base leg, so each least bit adds 1/base of
-# the segment's current.
+# (thermometer) and how many fingers the second stage's base leg has, and
+# TRIM2 to TRIM0 add binary legs of one, two and four fingers to it. The base
+# leg shrinks from segment to segment, so the least bit is a smaller share of
+# the current in the low segments, where fc moves most with I(M3).
 proc trim::ratio {code} {
     variable low
     variable top
     variable segments
-    variable base
+    variable bases
     set code [whole $code $top "bias code"]
+    set segment [expr {$code >> 3}]
     set fingers 0
-    foreach added [lrange $segments 0 [expr {$code >> 3}]] {
+    foreach added [lrange $segments 0 $segment] {
         incr fingers $added
     }
-    set segment [expr {double($fingers) / [lindex $segments 0]}]
-    return [expr {$low * $segment * (1.0 + ($code & 7) / double($base))}]
+    set base [lindex $bases $segment]
+    return [expr {$low * $fingers * ($base + ($code & 7))
+        / double([lindex $segments 0] * [lindex $bases 0])}]
 }
 
 # code whose log ratio lies nearest to a value

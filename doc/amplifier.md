@@ -22,7 +22,7 @@ These are the pins of the amplifier cell. In the bandamp cell the six bias pins 
 | ISF | output | 20 µA out of the diode of the follower source mirror (Ms at 36 times) |
 | VDD, VSS | supply | 1.8 V nominal |
 
-The testbenches drive TRIM4 to TRIM0 with the bias code, and the reference scales I3R by the decoded table of trim::ratio in trim/search.tcl (0.660 to 2.589, doc/reference.md).
+The testbenches drive TRIM4 to TRIM0 with the bias code, and the reference scales I3R by the decoded table of trim::ratio in trim/search.tcl (0.653 to 2.674, doc/reference.md).
 
 ## Circuit
 
@@ -66,32 +66,32 @@ The centre of a band is the largest |S21| from .sp between 0.5 GHz and 3.5 GHz, 
 
 Every deck of the rf and bias testbenches sets `.options pivrel=1e-2`. With ngspice's default pivot threshold, .sp and .ac of the .sp port circuit gave S21 of band 10 at tt 0.28 dB below .ac with source and load, .sp with KLU, and .sp with this threshold, which all agree to 0.001 dB. KLU cannot run .noise in ngspice-45.
 
-The bias testbench (benches/bias.tcl, bench bias) runs .op at bias codes 0 and 31 and every gain code and prints the least VDS - VDSAT over the analog transistors of the amplifier and the reference (the switches and logic are left out, and the reference's trim legs count at code 31 only, where they are on), I(M3) at bias code 10, and the servo's response to a step of the bias code from 16 to 18 (I3R up by 2/19). Its 40 mismatch samples at tt give the spread of I(M3), with the reference's mismatch now included.
+The bias testbench (benches/bias.tcl, bench bias) runs .op at bias codes 0 and 31 and every gain code and prints the least VDS - VDSAT over the analog transistors of the amplifier and the reference (the switches and logic are left out, and the reference's trim legs count at code 31 only, where they are on), I(M3) at bias code 11, and the servo's response to a step of the bias code from 16 to 18 (I3R up by 2/19). Its 40 mismatch samples at tt give the spread of I(M3), with the reference's mismatch now included.
 
 In CI's `signoff run` of commit 02e3487 on 8 cores, the spec group, which runs the rf testbench at the three corners in parallel and the bias testbench with its 40 samples, took 154 s, and the faults group, mostly the cg_half_width rerun of the rf testbench, took 284 s.
 
 ## Results per corner
 
-From the rf testbench in CI's `signoff run` of commit 2e87f8e, on the bandamp schematic with the reference. The window for |Z_A| is 375 Ω to 1.5 kΩ.
+From `signoff sim signoff/bandamp.toml rf` on the bandamp schematic with the reference, on the commit that adds the reference's final sizes. The window for |Z_A| is 375 Ω to 1.5 kΩ.
 
 | Corner | Bias code | Gain code | Band | fc (GHz) | Error | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | \|Z_A\| (Ω) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 3 | 00 | 0.905 | +0.6 % | 13.89 | -14.89 | -7.00 | 8.96 | 427 |
-| tt | 10 | 3 | 01 | 1.481 | -1.2 % | 16.35 | -11.79 | -6.22 | 9.21 | 574 |
-| tt | 10 | 3 | 10 | 1.770 | -1.7 % | 16.02 | -11.80 | -5.99 | 9.39 | 558 |
-| tt | 10 | 3 | 11 | 2.354 | -1.9 % | 13.52 | -12.65 | -6.03 | 9.74 | 430 |
-| ss_hot | 30 | 3 | 00 | 0.882 | -2.0 % | 11.85 | -14.85 | -8.39 | 11.52 | 371 |
-| ss_hot | 30 | 3 | 01 | 1.486 | -1.0 % | 13.94 | -12.45 | -7.32 | 11.84 | 482 |
-| ss_hot | 30 | 3 | 10 | 1.830 | +1.7 % | 13.60 | -12.22 | -6.92 | 11.99 | 471 |
-| ss_hot | 30 | 3 | 11 | 2.506 | +4.4 % | 12.56 | -11.49 | -6.31 | 12.31 | 436 |
-| ff_cold | 2 | 3 | 00 | 0.896 | -0.5 % | 13.30 | -17.41 | -6.27 | 7.59 | 369 |
-| ff_cold | 2 | 3 | 01 | 1.511 | +0.7 % | 14.80 | -14.68 | -5.96 | 7.67 | 443 |
-| ff_cold | 2 | 3 | 10 | 1.801 | +0.0 % | 14.99 | -14.00 | -5.79 | 7.80 | 456 |
-| ff_cold | 2 | 3 | 11 | 2.348 | -2.2 % | 13.10 | -14.24 | -5.78 | 8.11 | 374 |
+| tt | 11 | 3 | 00 | 0.915 | +1.7 % | 13.85 | -15.47 | -6.99 | 8.93 | 417 |
+| tt | 11 | 3 | 01 | 1.496 | -0.3 % | 16.32 | -12.10 | -6.20 | 9.19 | 562 |
+| tt | 11 | 3 | 10 | 1.788 | -0.7 % | 16.01 | -12.09 | -5.97 | 9.37 | 548 |
+| tt | 11 | 3 | 11 | 2.382 | -0.8 % | 13.57 | -12.91 | -5.98 | 9.71 | 425 |
+| ss_hot | 29 | 3 | 00 | 0.883 | -1.9 % | 11.92 | -15.29 | -8.25 | 11.48 | 368 |
+| ss_hot | 29 | 3 | 01 | 1.488 | -0.8 % | 13.99 | -12.77 | -7.18 | 11.79 | 478 |
+| ss_hot | 29 | 3 | 10 | 1.834 | +1.9 % | 13.64 | -12.52 | -6.79 | 11.95 | 467 |
+| ss_hot | 29 | 3 | 11 | 2.512 | +4.6 % | 12.62 | -11.73 | -6.19 | 12.26 | 433 |
+| ff_cold | 2 | 3 | 00 | 0.896 | -0.5 % | 13.38 | -18.12 | -6.29 | 7.52 | 365 |
+| ff_cold | 2 | 3 | 01 | 1.512 | +0.8 % | 14.85 | -15.17 | -5.98 | 7.60 | 438 |
+| ff_cold | 2 | 3 | 10 | 1.802 | +0.1 % | 15.03 | -14.44 | -5.81 | 7.72 | 450 |
+| ff_cold | 2 | 3 | 11 | 2.351 | -2.0 % | 13.16 | -14.63 | -5.80 | 8.02 | 369 |
 
-Every binding row holds on the schematic at the three corners: fc within ±5 % (worst -2.0 % at ss_hot on band 00), S21 of 11.85 dB or more, S11 of -11.79 dB or less, NF of 11.99 dB or less, and a supply of 2.378 mA to 2.712 mA. The margin of NF at ss_hot on band 10 is 0.008 dB. It was 12.009 dB before the follower source got its decoupling capacitor, because the reference's ISF leg added 0.055 to F - 1 through the follower's current source. S21 from node voltages agrees with .sp within 0.006 dB (s21gap_XX). S22 now misses its stretch limit of -6 dB on bands 01, 10 and 11 at ff_cold (-5.78 dB to -5.96 dB) and on band 10 at tt (-5.99 dB). It held at -6.25 dB or less with bench currents and without the decoupling capacitor (rf run on commit 01d8907), and the two changes were not run apart. NF of code 11 is 12.31 dB at ss_hot, above 12 dB.
+Every binding row holds on the schematic at the three corners. fc is within ±5 % (worst -1.9 % at ss_hot on band 00), S21 is 11.92 dB or more, S11 is -12.09 dB or less and NF is 11.95 dB or less. The supply is 2.460 mA to 2.761 mA. The margin of NF at ss_hot on band 10 is 0.05 dB. Two changes recovered it: the follower source got its decoupling capacitor, because the reference's ISF leg had added 0.055 to F - 1 through the follower's current source, and ICG was raised by 7 %. S21 from node voltages agrees with .sp within 0.017 dB (s21gap_XX). S22 misses its stretch limit of -6 dB on bands 01, 10 and 11 at ff_cold (-5.80 dB to -5.98 dB) and on bands 10 and 11 at tt (-5.97 dB and -5.98 dB). It held at -6.25 dB or less with bench currents and without the decoupling capacitor (rf run on commit 01d8907), and the two changes were not run apart. NF of code 11 is 12.26 dB at ss_hot, above 12 dB. The kick ratio is at most 1.1e-3 at every gain code, and gamma_peak at most -5.51 dB.
 
-With the reference, every corner trims inside the range: tt at bias code 10, ss_hot at 30 and ff_cold at 2 (doc/trim.md). With the bench currents of the first runs, ss_hot had needed code 31 and ff_cold code 0 of a 0.7 to 2.2 table. The constant-gm core runs 4 % high at ss_hot and 7 % low at ff_cold against tt, which moves the span that the trim must cover, and the decoded table was widened to 0.66 to 2.59.
+With the reference, every corner trims inside the range: tt at bias code 11, ss_hot at 29 and ff_cold at 2 (doc/trim.md). With the bench currents of the first runs, ss_hot had needed code 31 and ff_cold code 0 of a 0.7 to 2.2 table. The constant-gm core runs 2 % high at ss_hot and 6 % low at ff_cold against tt, which moves the span that the trim must cover, and the decoded table was widened to 0.653 to 2.674.
 
 The trim always chooses gain code 3 (the 1500 Ω leg), because the gyrator's own conductance at the centre keeps |Z_A| between 360 Ω and 582 Ω with that leg, the lower half of the window. At ff_cold, bands 00 and 11 sit at 360 Ω and 369 Ω, below the 375 Ω floor, yet S21 is 13.1 dB there. Band 01 has the highest |Z_A| at every corner (582 Ω at tt against 429 Ω and 567 Ω), so it is the first band to lose S11 (E3), and S11 of band 01 is the worst binding S11 at tt and ss_hot. No equalising shunt is needed at these margins.
 
@@ -213,7 +213,7 @@ The 40 mismatch samples at tt give a sigma over mean of I(M3) of 12.8% (i3_sprea
 
 The remaining spread comes mostly from the L = 0.15 µm replica against M3, which must keep M3's length to track it. The trim absorbs the spread part by part, so it is charged to the trim range, and the reference Monte Carlo run (refmc) must count it. The row stays unmet.
 
-With the reference in the bandamp, its own mismatch adds to this. The bias run at tt (`signoff sim signoff/bandamp.toml bias --corner tt` on commit 2e87f8e, which still read I(M3) at bias code 11) gave I(M3) of 185.8 µA and a sigma over mean of 13.4 % over the 40 samples, with headroom of 65.0 mV and the servo settling in 0.43 µs with no overshoot. CI's run of the same commit gave the same spread and a least headroom of 60.8 mV at ff_cold. The bench now reads I(M3) at code 10, the code that the trim picks at tt.
+With the reference in the bandamp, its own mismatch adds to this, although its I3R varies by only 2.0 % (doc/reference.md). The bias run (`signoff sim signoff/bandamp.toml bias` on the commit that adds the reference's final sizes) gave I(M3) at bias code 11 of 182.7 µA at tt, 197.3 µA at ss_hot and 164.5 µA at ff_cold, and a sigma over mean of 12.5 % over the 40 samples at tt. The least headroom is 62.7 mV (ff_cold) and the servo settles in 0.35 µs to 0.48 µs with no overshoot.
 
 ## Planted fault
 
