@@ -11,7 +11,7 @@ namespace eval startup {
 
     # Design currents at bias code 11, in A. A live current below half of
     # its design value is taken as the zero-current state.
-    variable design {icg 54e-6 ig2 23e-6 ibs 12e-6 i3r 20e-6 ip1 40e-6 isf 20e-6}
+    variable design {icg 58e-6 ig2 24e-6 ibs 12e-6 i3r 18e-6 ip1 40e-6 isf 20e-6}
 }
 
 # read the live currents of the operating point

@@ -41,7 +41,7 @@ test startup_dead_live_state {
     list [settle_us $output] [llength [regexp -all -line -inline {is below half of its design .* not running$} $output]]
 } {100.000 6}
 test startup_running_at_half {
-    list [startup::running icg 26.9e-6] [startup::running icg 27.1e-6] [startup::running isf -20e-6]
+    list [startup::running icg 28.9e-6] [startup::running icg 29.1e-6] [startup::running isf -20e-6]
 } {0 1 0}
 
 # settling proc

@@ -57,12 +57,10 @@ proc rfbench::trim_sources {bias vdd} {
     return $lines
 }
 proc rfbench::set_trim {bias vdd} {
-    set bits [trim_bits $bias]
-    set lines {}
-    foreach bit {4 3 2 1 0} index {0 1 2 3 4} {
-        lappend lines "alter vtrim$bit dc = [level $bits $index $vdd]"
-    }
-    return $lines
+    return [lmap line [trim_sources $bias $vdd] {
+        lassign $line name plus minus value
+        format "alter %s dc = %s" $name $value
+    }]
 }
 
 # logic level of one bit of a code
