@@ -62,7 +62,7 @@ ratio = 0.653 · F(s) · (B(s) + n) / (12 · 22)
 
 with F = 12, 19, 30, 47 and B = 22, 19, 17, 16. trim::ratio in trim/search.tcl computes it. The ratio runs from 0.653 at code 0 to 2.674 at code 31 of the nominal 17.7 µA.
 
-The least bit is 1/22 of the current at the bottom of segment 0 and 1/16 at the bottom of segment 3. The steps are finest at the low codes, where fc moves most with I(M3): at ff_cold, fc rose by 0.40 to 0.44 of the relative current step at the lowest codes and by 0.30 at the highest (trim reach of the first table). A segment starts at the product of its stage-one ratio (19/12, 30/19, 47/30) and the change in base fingers, which keeps the step across a segment boundary between 3.2 % and 4.4 %.
+The least bit is 1/22 of the current at the bottom of segment 0 and 1/16 at the bottom of segment 3. The steps are finest at the low codes, where fc moves most with I(M3): at ff_cold and ff_cold_rchigh, fc rises by 0.39 to 0.41 of the relative current step at the lowest codes and by 0.24 to 0.27 at the highest (trim reach, doc/trim.md). A segment starts at the product of its stage-one ratio (19/12, 30/19, 47/30) and the change in base fingers, which keeps the step across a segment boundary between 3.2 % and 4.4 %.
 
 The drawn I3R at tt lies within 1.2 % of the table at every code. It is 11.57 µA at code 0 and 46.79 µA at code 31 (refmc without mismatch, `signoff sim signoff/bandamp.toml refmc --corner tt --samples 0`).
 
