@@ -155,7 +155,7 @@ proc biasbench::step_response {times values at} {
 
 if {[info exists argv0] && [file tail $argv0] eq "bias.tcl"} {
     set corner [rfbench::corner_from_env]
-    set work [rfbench::setting SIGNOFF_DIR]
+    set work [spice::setting SIGNOFF_DIR]
     set output [rfbench::simulate $work bias [biasbench::deck $corner]]
     set figures [spice::figures $output]
     puts [format "i3_ua = %.3f" [expr {1e6 * [spice::figure $figures i3_ua]}]]

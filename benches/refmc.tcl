@@ -1,4 +1,7 @@
 # Reference Monte Carlo figures
+source [file join [file dirname [info script]] .. lib spice.tcl]
+source [file join [file dirname [info script]] .. lib rf.tcl]
+
 namespace eval refmc {
     # The bias code that the trim routine chose at tt, and the I3R at tt that
     # each extreme corner needs: the nominal tt current of the code chosen
@@ -16,14 +19,6 @@ namespace eval refmc {
     variable highest_in_range 30
     variable output refmc.txt
     variable legs {icg ig2 ibs ip1 isf}
-}
-
-proc refmc::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
 }
 
 proc refmc::positive {value} {
@@ -126,19 +121,6 @@ proc refmc::read_output {path} {
     return [dict create i3r $i3r legs $currents]
 }
 
-# code whose I3R lies nearest in log to a current
-proc refmc::nearest_code {i3r amps} {
-    set best 0
-    set code 0
-    foreach value $i3r {
-        if {abs(log($value / $amps)) < abs(log([lindex $i3r $best] / $amps))} {
-            set best $code
-        }
-        incr code
-    }
-    return $best
-}
-
 # nearest code of every extreme corner, and whether all lie inside the range
 proc refmc::in_range {i3r needed} {
     variable lowest_in_range
@@ -146,7 +128,7 @@ proc refmc::in_range {i3r needed} {
     set codes [dict create]
     set inside 1
     dict for {corner amps} $needed {
-        set code [nearest_code $i3r $amps]
+        set code [rf::nearest_log $i3r $amps]
         dict set codes $corner $code
         if {$code < $lowest_in_range || $code > $highest_in_range} {
             set inside 0
@@ -160,11 +142,11 @@ proc refmc::main {arguments} {
     variable output
     variable legs
     lassign [inputs $trim] typical typical_code needed
-    set corner [setting SIGNOFF_CORNER]
+    set corner [spice::setting SIGNOFF_CORNER]
     if {[llength $arguments] > 1} {
         error "usage: tclsh benches/refmc.tcl ?output file?"
     }
-    set path [expr {[llength $arguments] ? [lindex $arguments 0] : [file join [setting SIGNOFF_DIR] $output]}]
+    set path [expr {[llength $arguments] ? [lindex $arguments 0] : [file join [spice::setting SIGNOFF_DIR] $output]}]
 
     # read the sample's table
     set table [read_output $path]

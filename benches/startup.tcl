@@ -1,4 +1,5 @@
 # Reference start-up settling
+source [file join [file dirname [info script]] .. lib spice.tcl]
 source [file join [file dirname [info script]] .. lib rf.tcl]
 
 namespace eval startup {
@@ -84,15 +85,12 @@ proc startup::settle {times values live} {
 }
 
 proc startup::main {} {
-    global env
     variable design
     variable ramp_end
     variable band
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set live [live [file join $env(SIGNOFF_DIR) live.txt]]
-    set waves [waves [file join $env(SIGNOFF_DIR) startup.txt]]
+    set folder [spice::setting SIGNOFF_DIR]
+    set live [live [file join $folder live.txt]]
+    set waves [waves [file join $folder startup.txt]]
     set times [dict get $waves time]
     set window [expr {[lindex $times end] - $ramp_end}]
 

@@ -9,6 +9,27 @@ namespace eval rf {
     variable slack 1e-15
 }
 
+# index of the value nearest to a target in log, the first on a tie
+proc rf::nearest_log {values target} {
+    if {![llength $values]} {
+        error "rf: no values to search"
+    }
+    foreach value [list $target {*}$values] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "rf: '$value' is not a positive number"
+        }
+    }
+    set best 0
+    set index 0
+    foreach value $values {
+        if {abs(log(double($value) / $target)) < abs(log(double([lindex $values $best]) / $target))} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
 # check one finite number
 proc rf::number {value what} {
     variable number

@@ -21,6 +21,15 @@ namespace eval spice {
     }
 }
 
+# one of signoff's settings from the environment
+proc spice::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
 # kit library and init
 proc spice::kit_library {} {
     global env

@@ -35,10 +35,10 @@ test_error refmc_read_negative { refmc::read_output $cases/negative.txt } "*ip1 
 # nearest code by hand: 38 uA lies between the geometric means of codes 26
 # and 27 (36.697 uA) and of codes 27 and 28 (38.372 uA), so code 27 is the
 # nearest in log (ln(38/37.669) = 0.0088 against ln(39.089/38) = 0.0282)
-test refmc_nearest_by_hand { refmc::nearest_code $nominal 38e-6 } 27
-test refmc_nearest_exact { refmc::nearest_code $nominal [lindex $nominal 19] } 19
-test refmc_nearest_below_table { refmc::nearest_code $nominal 1e-6 } 0
-test refmc_nearest_above_table { refmc::nearest_code $nominal 1e-3 } 31
+test refmc_nearest_by_hand { rf::nearest_log $nominal 38e-6 } 27
+test refmc_nearest_exact { rf::nearest_log $nominal [lindex $nominal 19] } 19
+test refmc_nearest_below_table { rf::nearest_log $nominal 1e-6 } 0
+test refmc_nearest_above_table { rf::nearest_log $nominal 1e-3 } 31
 
 # needed code at the ends of the range
 test refmc_low_just_inside {

@@ -403,3 +403,13 @@ test rf_p1db_just_past { expr {abs([rf::p1db {-30 -20} {15 13.999}] - (-30 + 10 
 test_error rf_p1db_never { rf::p1db {-30 -20 -10} {15 14.5 14.01} } "*never falls*"
 test_error rf_p1db_order { rf::p1db {-20 -30 -10} {15 14 13} } "*does not rise*"
 test_error rf_p1db_garbled { rf::p1db {-30 -20} {15 x} } "*not a number*"
+
+# nearest value in log: 3 lies nearer 4 than 2 in log (ln 4/3 < ln 3/2), in both
+# orders, with whole numbers that must not divide as integers
+test rf_nearest_log_above { rf::nearest_log {1 2 4 8} 3 } 2
+test rf_nearest_log_other_order { rf::nearest_log {8 4 2 1} 3 } 1
+test rf_nearest_log_tie_first { rf::nearest_log {1 4} 2 } 0
+test rf_nearest_log_ends { list [rf::nearest_log {1 2 4} 0.1] [rf::nearest_log {1 2 4} 100] } {0 2}
+test_error rf_nearest_log_empty { rf::nearest_log {} 1 } "*no values*"
+test_error rf_nearest_log_garbled { rf::nearest_log {1 x 4} 2 } "*'x' is not a positive number*"
+test_error rf_nearest_log_zero_target { rf::nearest_log {1 2} 0 } "*'0' is not a positive number*"

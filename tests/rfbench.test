@@ -45,10 +45,6 @@ test rfbench_testbench_trim_pins {
 test rfbench_testbench_source_at_290k { expr {"rs src p1 50 dtemp=-10.15" in $lines} }
 test rfbench_testbench_open { llength [lsearch -all -regexp [rfbench::testbench $corner 5 2 01 open] {^(vs|rs|rl|vp1|vp2) }] } 0
 test_error rfbench_testbench_ports { rfbench::testbench $corner 5 2 01 shorted } "*unknown port set*"
-test_error rfbench_setting_missing {
-    unset -nocomplain env(SIGNOFF_NOTHING)
-    rfbench::setting SIGNOFF_NOTHING
-} "*SIGNOFF_NOTHING is not set*"
 
 # magnitudes and the largest reflection
 set path [write_table $work/complex.txt "frequency v(p2) v(p2)\n1e9 3 4\n2e9 0 -2\n"]

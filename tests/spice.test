@@ -145,3 +145,17 @@ test spice_corner_header_ss_high {
         [same [spice::figure $composed cmim] [spice::figure $high cmim]] \
         [expr {[spice::figure $composed cmim] > 1.1 * [spice::figure $slow cmim]}]
 } {1 1 1}
+
+# signoff's settings
+test_error spice_setting_missing {
+    unset -nocomplain env(SIGNOFF_NOTHING)
+    spice::setting SIGNOFF_NOTHING
+} "*SIGNOFF_NOTHING is not set*"
+test_error spice_setting_empty {
+    set env(SIGNOFF_NOTHING) ""
+    spice::setting SIGNOFF_NOTHING
+} "*SIGNOFF_NOTHING is not set*"
+test spice_setting_read {
+    set env(SIGNOFF_SOMETHING) tt
+    spice::setting SIGNOFF_SOMETHING
+} tt

@@ -1,4 +1,6 @@
 # Trim code search
+source [file join [file dirname [info script]] .. lib rf.tcl]
+
 namespace eval trim {
     variable bands {00 01 10}
     variable gains {0 1 2 3}
@@ -39,14 +41,7 @@ proc trim::ratio {code} {
 
 # code whose log ratio lies nearest to a value
 proc trim::nearest_code {value} {
-    variable top
-    set best 0
-    for {set code 0} {$code <= $top} {incr code} {
-        if {abs(log([ratio $code]) - $value) < abs(log([ratio $best]) - $value)} {
-            set best $code
-        }
-    }
-    return $best
+    return [rf::nearest_log [ratios] [expr {exp($value)}]]
 }
 
 proc trim::ratios {} {

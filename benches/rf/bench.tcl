@@ -28,15 +28,6 @@ source [file join $rfbench::root lib spice.tcl]
 source [file join $rfbench::root lib rf.tcl]
 source [file join $rfbench::root trim search.tcl]
 
-# corner settings from signoff's environment
-proc rfbench::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "rf: $name is not set"
-    }
-    return $env($name)
-}
-
 # five-bit bias code, TRIM4 first
 proc rfbench::trim_bits {bias} {
     set bias [trim::whole $bias $trim::top "bias code"]
@@ -141,8 +132,9 @@ proc rfbench::study_corner {name work {netlist ""}} {
 
 # corner dict from signoff's environment
 proc rfbench::corner_from_env {} {
-    return [dict create name [setting SIGNOFF_CORNER] vdd [setting SIGNOFF_VDD] \
-        temp [setting SIGNOFF_TEMP] header [setting SIGNOFF_HEADER] netlist [setting SIGNOFF_NETLIST]]
+    return [dict create name [spice::setting SIGNOFF_CORNER] vdd [spice::setting SIGNOFF_VDD] \
+        temp [spice::setting SIGNOFF_TEMP] header [spice::setting SIGNOFF_HEADER] \
+        netlist [spice::setting SIGNOFF_NETLIST]]
 }
 
 # gain code safety for the trim search: every kick with terminated ports decays

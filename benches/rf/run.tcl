@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] bench.tcl]
 
 set corner [rfbench::corner_from_env]
-set work [rfbench::setting SIGNOFF_DIR]
+set work [spice::setting SIGNOFF_DIR]
 set name [dict get $corner name]
 file mkdir $work
 

@@ -26,9 +26,9 @@ The core is a beta multiplier with a ratio of eight.
 | RS | res_high_po 0.35 | four legs of 16.6 µm, two in series twice in parallel |
 | MP1, MP2 | pfet_01v8 | 160/4 µm nf 16 |
 
-The core runs at about 10 µA a branch with about 180 mV across RS. Every nfet that mirrors N1 is drawn in the same 0.5 µm fingers and at L = 4 µm, like MN1. The pfet pair is long and wide because its mismatch set most of the spread of I3R (see Monte Carlo). RS is four legs rather than one so that its area is four times larger at the same value and the same resistor corner. A single res_high_po 1.41 leg of 75 µm gave less spread but moved I3R by -3 % at ss_hot against tt, which pushed the trim out of range at both ends.
+The core runs at about 10 µA a branch with about 180 mV across RS. Every nfet that mirrors N1 is drawn in the same 0.5 µm fingers and at L = 4 µm, like MN1, because trim legs in 0.5 µm fingers against a core in 4 µm fingers drifted 8 % apart at ss_hot in a one-off .op sweep of a first draft. The pfet pair is long and wide because its mismatch set most of the spread of I3R (see Monte Carlo). RS is four legs rather than one so that its area is four times larger at the same value and the same resistor corner. A single res_high_po 1.41 leg of 75 µm gave less spread but moved I3R by -3 % at ss_hot against tt (a one-off .op sweep of the reference, not kept), and the rf run with it trimmed out of range at both ends (ss_hot at code 31, ff_cold at code 0, a `signoff sim signoff/bandamp.toml rf` run that was not committed).
 
-The fixed pfet legs mirror a diode of their own, MPD (pfet_01v8 40/1 µm nf 4), which a copy of MN1 (MNP) feeds. The legs are therefore short and small against the long core pair. ICG, IG2 and IBS come from pfet_01v8 legs of 236, 97 and 48 µm at L = 1 µm. IP1 and ISF come from nfet_01v8 legs of 33 and 16 fingers at L = 4 µm. ICG is set about 7 % above the 54 µA of the first design, because nf_10 at ss_hot was at 12.00 dB to 12.07 dB with the lower current. IG2 is 5 % above its first value, which lifts RFIN and gives M1 back the headroom that the larger current took (M1 fell to 49.9 mV at tt without it). The live currents of the startup bench at bias code 11 (`signoff sim signoff/bandamp.toml startup`) are:
+The fixed pfet legs mirror a diode of their own, MPD (pfet_01v8 40/1 µm nf 4), which a copy of MN1 (MNP) feeds. The legs are therefore short and small against the long core pair. ICG, IG2 and IBS come from pfet_01v8 legs of 236, 97 and 48 µm at L = 1 µm. IP1 and ISF come from nfet_01v8 legs of 33 and 16 fingers at L = 4 µm. ICG is set about 7 % above the 54 µA of the first design, because nf_10 at ss_hot was at 12.00 dB to 12.07 dB with the lower current. IG2 is 5 % above its first value, which lifts RFIN and gives M1 back the headroom that the larger current took (M1 fell to 49.9 mV at tt without it, in a `signoff sim signoff/bandamp.toml bias` run of those sizes that was not committed). The live currents of the startup bench at bias code 11 (`signoff sim signoff/bandamp.toml startup`) are:
 
 | Output | tt (µA) | ss_hot (µA) | ff_cold (µA) |
 |---|---|---|---|
@@ -45,7 +45,7 @@ MSU, a pfet_01v8 of 0.42/20 µm with its gate at VSS, pulls the sense node SU up
 
 The startup testbench (benches/startup.sp, bench startup) ramps VDD from 0 V to the corner's supply over 100 µs at bias code 11. It compares every output with its live operating point at the same corner and code. The .op starts from a nodeset on N1 and N2, so it finds the running state even without MST, and benches/startup.tcl fails a live current below half of its design value. Every output was inside 1 % of its live value before the end of the ramp, so settle_us is 0 at tt, ss_hot and ff_cold.
 
-The pin loads of the testbench ramp with the supply. With the loads held at their full voltages from time zero, the pins sat above VDD early in the ramp, and a first draft of the core started without MST at tt and ss_hot.
+The pin loads of the testbench ramp with the supply. With the loads held at their full voltages from time zero, the pins sat above VDD early in the ramp, and a first draft of the core started without MST at tt and ss_hot (startup bench runs with fixed loads on the patched copy, not committed).
 
 The fault startup_removed deletes MST. signoff judges a planted fault only against binding rows, and startup is a stretch row, so signoff cannot catch this fault. It stays on signoff/pending with a tool reason. tests/startup_fault.test runs the same testbench on the patched copy at tt instead. There the outputs never leave zero, and settle_us reads 100, the whole window after the ramp, against the 10 µs row.
 
@@ -66,7 +66,7 @@ The least bit is 1/22 of the current at the bottom of segment 0 and 1/16 at the 
 
 The drawn I3R at tt lies within 1.2 % of the table at every code. It is 11.57 µA at code 0 and 46.79 µA at code 31 (refmc without mismatch, `signoff sim signoff/bandamp.toml refmc --corner tt --samples 0`).
 
-The segment switches are nfets (4/0.15 µm) at the drain side of their legs, where their drop does not move the leg current. With 1 µm switches the top segment leg kept only 36 mV of VDS - VDSAT at ss_hot and code 31. The second-stage switches are pfets at the VDD side, because at the drain side (near 0.8 V) a pfet with its gate at VSS does not turn on. Every second-stage switch is sized at 0.21 µm per µm of its leg, and MD2 has an always-on switch of the same density, so the drops cancel. The single-finger legs need 2 µm fingers for that: with 1 µm fingers the least bit's switch was twice as dense as the others, and its leg gave 6 % more current than the table.
+The segment switches are nfets (4/0.15 µm) at the drain side of their legs, where their drop does not move the leg current. With 1 µm switches the top segment leg kept only 36 mV of VDS - VDSAT at ss_hot and code 31 (the same uncommitted bias run). The second-stage switches are pfets at the VDD side, because at the drain side (near 0.8 V) a pfet with its gate at VSS does not turn on. Every second-stage switch is sized at 0.21 µm per µm of its leg, and MD2 has an always-on switch of the same density, so the drops cancel. The single-finger legs need 2 µm fingers for that: with 1 µm fingers the least bit's switch was twice as dense as the others, and in the refmc run of commit 2e87f8e without mismatch the step from code 0 to code 1 was 5.6 % against 5.26 % in the table.
 
 The decoder is static CMOS and draws no static current. It has an inverter for each of TRIM2 to TRIM0, a NOR with an inverter for TRIM4 or TRIM3, and a NAND with an inverter for TRIM4 and TRIM3.
 

@@ -26,7 +26,7 @@ The table is trim/codes.md, from `tclsh trim/run.tcl` at the three corners on th
 
 The bias code is decoded as four thermometer segments (TRIM4 and TRIM3) and three binary bits (TRIM2 to TRIM0) (doc/reference.md, Bias trim). The least bit is 1/22 of the current in segment 0, 1/19 in segment 1, 1/17 in segment 2 and 1/16 in segment 3. The ratio runs from 0.653 at code 0 to 2.674 at code 31 of the nominal I3R of 17.7 µA, 4.1 times over 32 codes.
 
-The steps are finer at the low codes because fc moves more with I(M3) there. At ff_cold and ff_cold_rchigh, fc rises by about 0.4 of the relative current step at the lowest codes and by about 0.25 at the highest. At ss_hot and ss_cold it rises by about 0.3 at the lowest codes and 0.2 at the highest (trim reach, the fc step over the step of trim::ratio). A first table had a least bit of 1/19 in every segment over 0.66 to 2.59, and its steps reached 2.24 % at ff_cold and 2.30 % at ff_cold_rchigh, both between codes 0 and 1.
+The steps are finer at the low codes because fc moves more with I(M3) there. At ff_cold and ff_cold_rchigh, fc rises by about 0.4 of the relative current step at the lowest codes and by about 0.25 at the highest. At ss_hot and ss_cold it rises by about 0.3 at the lowest codes and 0.2 at the highest (trim reach, the fc step over the step of trim::ratio). A first table had a least bit of 1/19 in every segment over 0.66 to 2.59, and its steps reached 2.24 % at ff_cold and 2.30 % at ff_cold_rchigh, both between codes 0 and 1 (trim reach on the schematics of commit 2e87f8e).
 
 ## Reach
 
