@@ -2,7 +2,7 @@
 
 The amplifier is a common-gate input stage loaded by a gyrator active inductor at node A, with a flipped voltage follower driving RFOUT. A 2-bit band code picks one Rf leg of the band selector between node B and node C. A slow servo sets the gyrator follower current I(M3) from a trimmed reference current, and a 2-bit loss-trim code picks the R_A leg that sets |Z_A| at the centre. The schematics are xschem/amplifier.sch, xschem/losstrim.sch and xschem/bandamp.sch. The bandamp cell holds the amplifier and the reference (doc/reference.md), which drives the amplifier's six bias pins.
 
-The figures on this page are schematic figures without wiring. The layout has not been drawn, so every row of the specification stays on the pending list.
+The figures on this page are schematic figures without wiring. With the selector's extracted layout in place of its schematic, the band codes no longer separate the centres and no bias code in range trims bands 00, 01 and 10, so those rows fail there. The amplifier and the reference have not been laid out, so every row of the specification stays on the pending list.
 
 ## Ports
 
@@ -211,7 +211,7 @@ The 40 mismatch samples at tt give a sigma over mean of I(M3) of 12.8% (i3_sprea
 | 4 | as 3, with the replica's sink mirror at four times the area | 12.4 % |
 | 5 | as 3, with the replica at 12/0.15 µm nf 4 and twice its current | 10.6 % |
 
-The remaining spread comes mostly from the L = 0.15 µm replica against M3, which must keep M3's length to track it. The trim absorbs the spread part by part, so it is charged to the trim range, and the reference Monte Carlo run (refmc) must count it. The row stays unmet.
+The remaining spread comes mostly from the L = 0.15 µm replica against M3, which must keep M3's length to track it. The trim absorbs the spread part by part, so it is charged to the trim range. The reference Monte Carlo run (refmc) varies the reference's devices alone and does not count it (Reference, Monte Carlo). The row stays unmet.
 
 With the reference in the bandamp, its own mismatch adds to this, although its I3R varies by only 2.0 % (doc/reference.md). The bias run (`signoff sim signoff/bandamp.toml bias` on the commit that adds the reference's final sizes) gave I(M3) at bias code 11 of 182.7 µA at tt, 197.3 µA at ss_hot and 164.5 µA at ff_cold, and a sigma over mean of 12.5 % over the 40 samples at tt. The least headroom is 62.7 mV (ff_cold) and the servo settles in 0.35 µs to 0.48 µs with no overshoot.
 
@@ -219,6 +219,6 @@ With the reference in the bandamp, its own mismatch adds to this, although its I
 
 cg_half_width halves M2 to 150/0.3 µm nf 13 in the schematic (tests/faults/cg_half_width.patch). On the schematic at the three corners, S11 then stays at -11.93 dB or less on every binding band (worst band 10 at ss_hot), so the fault is not caught by S11, which is the R9 case. Its [[fault]] names s11_10 and stays listed in signoff/pending. The halved device does move other rows: at ff_cold the trim cannot bring bands 00 and 01 down to their targets (0.980 GHz and 1.657 GHz at bias code 0), and NF on band 10 at ss_hot reaches 12.09 dB. These are not named as the fault's row, because the first depends on the trim range that the reference will set again and the second on 0.16 dB of noise margin. The figures come from `signoff sim signoff/bandamp.toml rf` on a copy of commit 01d8907 with the patch applied.
 
-## What was not run
+## What fails or was not run
 
-The layout, extraction and the rf testbench on an extracted netlist, the crossings (ss_cold, ff_cold_rchigh and the others), the reference cell and its start-up, and the servo's open-loop gain were not run. The servo was checked by its step response only.
+The crossings fail. At ss_hot_rclow the trim runs below its range and the supply exceeds 3.5 mA, and at the hot fast crossings S11 is above -10 dB and S21 of band 00 below 10 dB. The servo's open-loop gain was not run, and the servo was checked by its step response only.

@@ -106,3 +106,5 @@ The sigma of I3R at code 11 over the 40 samples came down over six sizes of the 
 | 6 | as 4, RS as four 0.35 × 16.6 µm legs (the design) | 2.0 % | 1.00 |
 
 The in_range of attempts 2 to 5 used needs from an earlier trim (42.23 µA and 12.52 µA). Attempt 1 used its own trim in CI's `signoff run` of commit 2e87f8e. The design, with its own trim, gives an I3R sigma of 0.36 µA on 18.19 µA (1.97 %). The code that ss_hot needs spans 28 to 30 over the samples and the code that ff_cold needs spans 1 to 3, so in_range is 1.00 against the row's 0.95 (`signoff sim signoff/bandamp.toml refmc --corner tt --samples 40` on the commit that adds this page). The fixed legs vary by 1.8 % (IP1) to 2.7 % (IBS) in sigma.
+
+The in_range figure counts the reference's mismatch alone. With the amplifier's mismatch as well, mostly the servo replica against M3 (Amplifier, Servo current spread), parts at ff_cold need a code below the range and parts at ss_hot need the top code.

@@ -1,6 +1,6 @@
 # Band selector
 
-The selector connects node B to node C of the gyrator through one of four res_high_po legs. Each leg is 0.35 µm wide and has a pfet_01v8 switch in series at its node B end. A static CMOS 2-to-4 decoder turns the band code into four active-low gate lines, so exactly one switch has its gate at VSS and the other three have their gates at VDD. A p-tap ring tied to VSS encloses the cell, and the switch wells sit inside an n-tap ring tied to VDD.
+The selector connects node B to node C of the gyrator through one of four res_high_po legs. Each leg is 0.35 µm wide and has a pfet_01v8 switch in series at its node B end. A static CMOS 2-to-4 decoder turns the band code into four active-low gate lines, so exactly one switch has its gate at VSS and the other three have their gates at VDD. A p-tap ring tied to VSS encloses the cell, and the switch wells sit inside an n-tap ring tied to VDD. In the extracted layout the wiring of node B couples to the switch-side end of every off leg, which bridges node B to node C through that leg's resistor past its open switch. At the band frequencies the selected Rf is therefore well below the on leg's resistance. C(B) and C(C) in the tables below do not show this, because each is taken with the other node held.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Trim
 
-Each part is trimmed once, at its corner, with two codes. The bias code on TRIM4 to TRIM0 sets I3R in the reference, and through the servo I(M3). The gain code on GAIN1 and GAIN0 picks the R_A leg of the loss trim. One pair of codes serves every band code, so the supply current does not change with the band.
+Each part is trimmed at its corner with two codes. The bias code on TRIM4 to TRIM0 sets I3R in the reference, and through the servo I(M3). The gain code on GAIN1 and GAIN0 picks the R_A leg of the loss trim. One pair of codes serves every band code, so the supply current does not change with the band. A code holds only at the temperature and supply at which it is picked, because at a fixed code fc moves with both. A part trimmed at room temperature misses the band rows when it runs hot at low supply.
 
 ## Trim routine
 
