@@ -2,7 +2,7 @@
 
 The amplifier is a common-gate input stage loaded by a gyrator active inductor at node A, with a flipped voltage follower driving RFOUT. A 2-bit band code picks one Rf leg of the band selector between node B and node C. A slow servo sets the gyrator follower current I(M3) from a trimmed reference current, and a 2-bit loss-trim code picks the R_A leg that sets |Z_A| at the centre. The schematics are xschem/amplifier.sch, xschem/losstrim.sch and xschem/bandamp.sch. The bandamp cell holds the amplifier and the reference (doc/reference.md), which drives the amplifier's six bias pins.
 
-The figures on this page are schematic figures without wiring. With the selector's extracted layout in place of its schematic, the band codes no longer separate the centres and no bias code in range trims bands 00, 01 and 10, so those rows fail there. The amplifier and the reference have not been laid out, so every row of the specification stays on the pending list.
+The figures on this page are schematic figures without wiring and without the transistors' junctions, because the schematic netlist that the testbenches run is written in the LVS format, which gives no drain or source areas. With the selector's extracted layout in place of its schematic, the band codes no longer separate the centres and no bias code in range trims bands 00, 01 and 10, so those rows fail there. The amplifier and the reference have not been laid out, so every row of the specification stays on the pending list.
 
 ## Ports
 
